@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists logic benches test check function-tt clean
+all: netlists logic benches
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit
+build/cells/%.spice: cells/%.sch $(wildcard cells/sym/*.sym)
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath build/cells) -N $*.spice $*.sch > $(abspath build/cells)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/cells/$*.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@! grep -i 'error' build/cells/$*.log || { rm -f $@; exit 1; }
+
+logic: build/rtl/sram_ctrl.spice
+
+build/rtl/sram_ctrl.json: rtl/sram_ctrl.sv scripts/synth.ys
+	@mkdir -p build/rtl
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/rtl/synth.log -c scripts/synth.tcl
+
+build/rtl/sram_ctrl.spice: build/rtl/sram_ctrl.json scripts/json2spice.py
+	$(PYTHON) scripts/json2spice.py build/rtl/sram_ctrl.json $(STDCELL_SPICE) > $@.tmp && mv $@.tmp $@
+
+benches:
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+check:
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/tisane.toml
+
+function-tt: all
+	signoff sim signoff/tisane.toml function --corner tt
