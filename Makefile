@@ -23,7 +23,7 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/sym/*.sym)
 
 logic: build/rtl/sram_ctrl.spice
 
-build/rtl/sram_ctrl.json: rtl/sram_ctrl.sv scripts/synth.ys
+build/rtl/sram_ctrl.json: rtl/sram_ctrl.sv scripts/synth.tcl
 	@mkdir -p build/rtl
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/rtl/synth.log -c scripts/synth.tcl
 

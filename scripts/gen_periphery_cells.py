@@ -72,9 +72,9 @@ write(C + 'rowgate.sch', pins, dev)
 # precharge
 pins = [('io', 'BL'), ('io', 'BLB'), ('i', 'PREB'), ('io', 'VDD')]
 dev = [
-    ('MPBL', 'p', 1.0, 0.13, 'BL', 'PREB', 'VDD', 'VDD', 'restores a written bitline and holds it near VDD under 16 reading cells'),
-    ('MPBLB', 'p', 1.0, 0.13, 'BLB', 'PREB', 'VDD', 'VDD', 'as the BL device'),
-    ('MPEQ', 'p', 0.5, 0.13, 'BL', 'PREB', 'BLB', 'VDD', 'equaliser only removes the residual split'),
+    ('MPBL', 'p', 0.3, 0.13, 'BL', 'PREB', 'VDD', 'VDD', 'on in standby, so its gate tunnelling adds to both leakage figures; 0.3 um restores a written bitline of about 10 fF within 10 mV in 0.6 ns at ss'),
+    ('MPBLB', 'p', 0.3, 0.13, 'BLB', 'PREB', 'VDD', 'VDD', 'as the BL device'),
+    ('MPEQ', 'p', 0.15, 0.13, 'BL', 'PREB', 'BLB', 'VDD', 'minimum equaliser: it only removes the residual split and tunnels in standby'),
 ]
 write(C + 'precharge.sch', pins, dev)
 

@@ -1,0 +1,203 @@
+"""Standby operating points of the macro by continuation from tied rails.
+
+A row has two DC solutions on its clamps: the held one, and a collapsed one in
+which the 16 cells sit mid-rail and their crowbar current holds VPWR and VGND
+together. Newton from nodesets alone often lands on the collapsed one, so the
+rails are first tied to bench targets and the ties are opened a decade at a
+time in a DC sweep, each point starting from the one before. The last point
+then seeds a true .op with plain Newton and no fallback.
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from benchgen import INPUTS, includes, macro  # noqa: E402
+
+ROWS = 16
+COLUMNS = 16
+
+# the ties start at 1 S and end at 1e-20 S, far below the cells' leakage
+DECADES = 20
+DECADE_STEP = 0.5
+
+# gmin and abstol stay far below the femtoampere currents at -40 C
+TOLERANCES = ".option gmin=1e-21 abstol=1e-21"
+
+PLAIN_NEWTON = "optran 1 0 0 0 1n 0"
+
+# at -40 C the first point of the sweep does not converge at reltol 1e-4 (the bench
+# default); the continuation runs at 1e-3 and the true .op that follows at 1e-4
+RELAX_TOLERANCES = TOLERANCES + " reltol=1e-3 itl2=500"
+
+FAILURES = re.compile(r"^\s*Error|simulation\(s\) aborted|Transient op started|"
+                      r"gmin stepping|source stepping|iteration limit|Timestep too small|"
+                      r"singular matrix|no convergence", re.MULTILINE | re.IGNORECASE)
+
+
+def header():
+    """Models, temperature and parameters from signoff, then the leaf cells."""
+    return [f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            ".option klu"]
+
+
+SUPPLIES = ("vdda", "vddb", "vddw", "vdd")
+
+# nodes that the bench's own sources drive take no nodeset
+SOURCE_NODES = {"vbench", "tie_decades", *SUPPLIES} | {f"in_{name.lower()}" for name in INPUTS}
+
+
+def idle_macro():
+    """The macro core XM at rest (clock low, CE low, RST_N high), its own supplies,
+    the bench buffers and the flip-flop loads."""
+    lines = macro("XM", core=True)
+    lines += [f"V{supply.upper()} {supply} 0 {{vdd}}" for supply in SUPPLIES]
+    for name in INPUTS:
+        level = "{vdd}" if name == "RST_N" else "0"
+        lines.append(f"V{name} in_{name.lower()} 0 {level}")
+    return lines
+
+
+def expand(lines):
+    text = "\n".join(lines)
+    return text.replace("$ROOT", ROOT).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def run(name, lines):
+    """Run one deck in the current folder; exit when ngspice reports any failure."""
+    deck = f"{name}.sp"
+    with open(deck, "w") as handle:
+        handle.write(expand(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(f"{name}.log", "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or FAILURES.search(log):
+        sys.exit(f"{name}: simulation failed, see {os.getcwd()}/{name}.log")
+    return log
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def figures(log):
+    """Every 'name = number' line of a log, by lower-case name."""
+    found = {}
+    for match in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+|nan|-nan|inf)\s*$", log, re.MULTILINE):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def read_levels(path):
+    """Node voltages from a file written by wrnodev."""
+    levels = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\.ic\s+v\((\S+)\)\s*=\s*(\S+)", line)
+            if match:
+                levels[match.group(1)] = float(match.group(2))
+    return levels
+
+
+def tie_lines(ties, strength="pow(10, -v(tie_decades))"):
+    """One B-source conductance a rail, from the rail to its target node."""
+    lines = []
+    for index, (rail, target) in enumerate(ties):
+        lines.append(f"BTIE{index} {rail} 0 i = (v({rail}) - v({target})) * {strength}")
+    return lines
+
+
+def nodesets(levels, skip=SOURCE_NODES):
+    """A .nodeset for every inner node, leaving out the nodes that sources drive."""
+    lines = []
+    for node, value in sorted(levels.items()):
+        if node in skip or "#" in node:
+            continue
+        lines.append(f".nodeset v({node})={value:.6g}")
+    return lines
+
+
+def settle(name, circuit, ties, start, time="3n"):
+    """A short transient from .ic levels with the rails tied firmly; returns every node."""
+    lines = [f"* {name}: periphery settled from initial levels, rails tied"] + header() + circuit
+    lines += tie_lines(ties, "1")
+    lines += [f".ic v({node})={value}" for node, value in sorted(start.items())]
+    lines += [".control", "set num_threads=1", "save v(vdd)",
+              f"tran 20p {time} uic", f"wrnodev {name}.txt", ".endc", ".end"]
+    run(name, lines)
+    return read_levels(f"{name}.txt")
+
+
+def relax(name, circuit, ties, levels, skip=SOURCE_NODES):
+    """Open the rail ties a decade at a time; returns every node at the last point."""
+    lines = [f"* {name}: rail ties opened from 1 S to 1e-{DECADES} S"] + header() + circuit
+    lines.append("VTIE tie_decades 0 0")
+    lines += tie_lines(ties)
+    lines += nodesets(levels, skip)
+    lines.append(RELAX_TOLERANCES)
+    first = ties[0][0]
+    lines += [".control", "set num_threads=1", PLAIN_NEWTON, f"save v({first})",
+              f"dc VTIE 0 {DECADES} {DECADE_STEP}", f"wrnodev {name}.txt",
+              f"let rail_start = v({first})[0]", f"let rail_end = v({first})[length(v({first})) - 1]",
+              "print rail_start rail_end", ".endc", ".end"]
+    run(name, lines)
+    return read_levels(f"{name}.txt")
+
+
+def rail(prefix, kind, row):
+    return f"{prefix}.xarray.{kind}{row}"
+
+
+def storage(prefix, row, column, node):
+    return f"{prefix}.xarray.xrow{row}.xcell{column}.{node}"
+
+
+def hold_checks(prefix, written, point=""):
+    """Control lines that count, in weak_cells, every cell whose |Q - QB| is under
+    half its rails or whose sign differs from written(row, column), and keep in
+    cell_supply the least VPWR - VGND. point indexes a sweep, e.g. "[0]"."""
+    lines = ["let weak_cells = 0", "let cell_supply = 10"]
+    for row in range(ROWS):
+        vpwr, vgnd = rail(prefix, "vpwr", row), rail(prefix, "vgnd", row)
+        lines.append(f"let rails = v({vpwr}){point} - v({vgnd}){point}")
+        lines.append("let cell_supply = (rails lt cell_supply) ? rails : cell_supply")
+        for column in range(COLUMNS):
+            q, qb = storage(prefix, row, column, "q"), storage(prefix, row, column, "qb")
+            split = (f"v({q}){point} - v({qb}){point}" if written(row, column)
+                     else f"v({qb}){point} - v({q}){point}")
+            lines.append(f"let weak_cells = weak_cells + (({split}) lt (rails / 2))")
+    return lines
+
+
+def storage_nodes(prefix):
+    """Every storage node and rail of the array, for a save line."""
+    nodes = []
+    for row in range(ROWS):
+        nodes += [rail(prefix, "vpwr", row), rail(prefix, "vgnd", row)]
+        for column in range(COLUMNS):
+            nodes += [storage(prefix, row, column, "q"), storage(prefix, row, column, "qb")]
+    return nodes
+
+
+def checkerboard(row, column):
+    return (row + column) % 2 == 1
+
+
+def cell_levels(prefix, written, high, low):
+    """.ic levels for every storage node at full levels of the given rails."""
+    levels = {}
+    for row in range(ROWS):
+        levels[rail(prefix, "vpwr", row)] = high
+        levels[rail(prefix, "vgnd", row)] = low
+        for column in range(COLUMNS):
+            one = written(row, column)
+            levels[storage(prefix, row, column, "q")] = high if one else low
+            levels[storage(prefix, row, column, "qb")] = low if one else high
+    return levels

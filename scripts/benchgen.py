@@ -1,0 +1,157 @@
+"""Stimulus and netlist pieces shared by the macro benches."""
+
+PERIOD = 20.0
+FIRST_EDGE = 10.0
+EDGE = 0.1
+
+# Q is sampled before the clock falls, so that a clock parked high changes nothing
+SAMPLE = 9.0
+
+ADDRESS_BITS = 6
+DATA_BITS = 4
+STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MACRO_FILES = ["row", "array", "decoder", "column", "tisane"]
+
+
+def edge_time(cycle):
+    return FIRST_EDGE + PERIOD * cycle
+
+
+def word(row, column):
+    return 4 * row + column
+
+
+class Cycle:
+    """Port values set up for one rising clock edge."""
+
+    def __init__(self, ce=0, we=0, address=0, data=0, rst_n=1):
+        self.ce = ce
+        self.we = we
+        self.address = address
+        self.data = data
+        self.rst_n = rst_n
+
+    def port(self, name):
+        if name == "CE":
+            return self.ce
+        if name == "WE":
+            return self.we
+        if name == "RST_N":
+            return self.rst_n
+        if name.startswith("A"):
+            return (self.address >> int(name[1:])) & 1
+        return (self.data >> int(name[1:])) & 1
+
+
+def write(address, data, **extra):
+    return Cycle(ce=1, we=1, address=address, data=data, **extra)
+
+
+def read(address, **extra):
+    return Cycle(ce=1, we=0, address=address, **extra)
+
+
+def idle(**extra):
+    return Cycle(**extra)
+
+
+INPUTS = (["CLK", "CE", "WE"] + [f"A{i}" for i in range(ADDRESS_BITS)]
+          + [f"D{i}" for i in range(DATA_BITS)] + ["RST_N"])
+
+
+def pwl(points):
+    """A PWL source from (time in ns, level) steps with 100 ps edges.
+
+    A step may carry a third item, an expression in ns that replaces its time.
+    """
+    text = []
+    level = points[0][1]
+    text.append(f"0 {level}")
+    for time, value, *expression in points[1:]:
+        if value == level:
+            continue
+        if expression and expression[0]:
+            text.append(f"{{({expression[0]})*1n}} {level}")
+            text.append(f"{{({expression[0]} + {EDGE:g})*1n}} {value}")
+        else:
+            text.append(f"{time:g}n {level}")
+            text.append(f"{time + EDGE:g}n {value}")
+        level = value
+    rows = [" ".join(text[start:start + 12]) for start in range(0, len(text), 12)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def sources(cycles, park_high=False, extra=None):
+    """PWL sources for every input; inputs change half a cycle before their edge.
+
+    extra maps an input to additional (time, bit, expression) steps, such as a
+    reset pulse inside a cycle; the time orders the steps.
+    """
+    lines = []
+    clock = [(0.0, "0")]
+    for index in range(len(cycles)):
+        clock.append((edge_time(index), "{vdd}"))
+        if not (park_high and index == len(cycles) - 1):
+            clock.append((edge_time(index) + PERIOD / 2, "0"))
+    lines.append(f"VCLK in_clk 0 {pwl(clock)}")
+    for name in INPUTS[1:]:
+        steps = [(0.0, level(cycles[0].port(name)))]
+        for index, cycle in enumerate(cycles[1:], start=1):
+            steps.append((edge_time(index) - PERIOD / 2, level(cycle.port(name))))
+        for time, bit, expression in (extra or {}).get(name, []):
+            steps.append((time, level(bit), expression))
+        steps.sort(key=lambda step: step[0])
+        lines.append(f"V{name} in_{name.lower()} 0 {pwl(steps)}")
+    return lines
+
+
+def includes(root="$ROOT"):
+    lines = [f".include {root}/spice/{name}.spice" for name in MACRO_FILES]
+    lines.append(f".include {root}/build/rtl/sram_ctrl.spice")
+    lines.append(f".include {STDCELL_SPICE}")
+    return lines
+
+
+def macro(instance="XM", core=False):
+    """The macro between its input buffers and its flip-flop loads.
+
+    The bench supply vbench feeds the buffers and loads; the macro runs from vdd
+    (and, for the core, from vdda, vddb and vddw).
+    """
+    lines = ["VBENCH vbench 0 {vdd}"]
+    for name in INPUTS:
+        lines.append(f"XB{name} {name.lower()} in_{name.lower()} vbench 0 sg13g2_buf_1")
+    ports = (["clk", "ce", "we"] + [f"a{i}" for i in range(ADDRESS_BITS)]
+             + [f"d{i}" for i in range(DATA_BITS)] + [f"q{i}" for i in range(DATA_BITS)]
+             + ["rst_n"])
+    if core:
+        lines.append(f"{instance} " + " ".join(ports) + " vdda vddb vddw vdd 0 tisane_core")
+    else:
+        lines.append(f"{instance} " + " ".join(ports) + " vdd 0 tisane")
+    for bit in range(DATA_BITS):
+        lines.append(f"XL{bit} load{bit} loadb{bit} 0 q{bit} vbench vbench 0 sg13g2_dfrbp_1")
+    return lines
+
+
+def read_checks(reads, counters):
+    """Measure Q late in each read cycle and add its wrong bits to the counters.
+
+    reads holds (cycle, expected word, counters that the read adds to).
+    """
+    lines = ["meas tran vbench_level find v(vbench) at=1n",
+             "let half = vbench_level / 2"]
+    for name in counters:
+        lines.append(f"let {name} = 0")
+    for cycle, expected, names in reads:
+        at = edge_time(cycle) + SAMPLE
+        for bit in range(DATA_BITS):
+            value = f"r{cycle}q{bit}"
+            lines.append(f"meas tran {value} find v(q{bit}) at={at:g}n")
+            wrong = f"({value} lt half)" if (expected >> bit) & 1 else f"({value} gt half)"
+            for name in names:
+                lines.append(f"let {name} = {name} + {wrong}")
+    return lines
