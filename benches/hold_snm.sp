@@ -130,8 +130,11 @@ else
   alter rbg = 1
 
   * each sweep forces one storage node through 1 ohm; at -40 C some mismatch samples
-  * stall where the cell trips unless the sweep runs at reltol 1e-3 with more iterations
-  option reltol=1e-3 itl2=500
+  * stall where the cell trips, so the sweeps run at reltol 1e-3 with more iterations,
+  * gmin and abstol at 1e-16 and gmin or source stepping allowed (the standby op above
+  * stays plain Newton at 1e-18); the margins agree with 1e-18 to 0.1 mV where both converge
+  option reltol=1e-3 itl2=500 gmin=1e-16 abstol=1e-16
+  optran 1 1 1 0 1n 0
   alter rfq = 1
   dc vfq $low $high $step
   let q = v(xcell1.q)

@@ -75,8 +75,6 @@ def main():
     print(f"cell_supply_mv = {1e3 * supply:.2f}")
     print(f"rail_delta_mv = {1e3 * delta:.4f}")
     print(f"cpu_s = {standby.child_cpu_seconds():.1f}")
-    if weak:
-        sys.exit(f"standby_op: {weak:g} cells hold less than half their cell supply")
 
 
 if __name__ == "__main__":

@@ -92,9 +92,12 @@ def main():
     for row in range(ROWS):
         out.append(f"meas tran sel{row} find v(xm.xcore.sel{row}) at={at:g}n")
         out.append(f"let rows_selected = rows_selected + (sel{row} gt half)")
-    out += ["echo \"bit_errors = $&bit_errors\"",
-            "echo \"reset_bit_errors = $&reset_bit_errors\"",
-            "echo \"rows_selected = $&rows_selected\"",
+    # an aborted transient leaves the figures unmeasured, so print them only for a whole run
+    out += [f"if time[length(time) - 1] ge {stop * 0.999:g}e-9",
+            "  echo \"bit_errors = $&bit_errors\"",
+            "  echo \"reset_bit_errors = $&reset_bit_errors\"",
+            "  echo \"rows_selected = $&rows_selected\"",
+            "end",
             ".endc", ".end"]
     print("\n".join(out))
     print(f"{len(cycles)} cycles, {len(reads)} reads, {stop:g} ns", file=sys.stderr)

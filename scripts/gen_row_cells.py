@@ -31,10 +31,10 @@ def write(path, pins, devices, texts):
 # rowrail
 pins = [('i', 'SEL'), ('i', 'SELB'), ('io', 'VPWR'), ('io', 'VGND'), ('io', 'VDDA'), ('io', 'VSS')]
 dev = [
-    ('MHC1', 'p', 0.22, -100, -340, 'HEAD', 'HEAD', 'VDDA', 'VDDA'),
-    ('MHC2', 'p', 0.22, -100, -240, 'VPWR', 'VPWR', 'HEAD', 'VDDA'),
-    ('MHS1', 'p', 1, 300, -340, 'VDDA', 'SELB', 'HSW', 'VDDA'),
-    ('MHS2', 'p', 1, 300, -240, 'HSW', 'SELB', 'VPWR', 'VDDA'),
+    ('MHC1', 'p', 0.2, -100, -340, 'HEAD', 'HEAD', 'VDDA', 'VDDA'),
+    ('MHC2', 'p', 0.2, -100, -240, 'VPWR', 'VPWR', 'HEAD', 'VDDA'),
+    ('MHS1', 'p', 1.5, 300, -340, 'VDDA', 'SELB', 'HSW', 'VDDA'),
+    ('MHS2', 'p', 1.5, 300, -240, 'HSW', 'SELB', 'VPWR', 'VDDA'),
     ('MFC1', 'n', 0.4, -100, 140, 'VGND', 'VGND', 'FOOT', 'VSS'),
     ('MFC2', 'n', 0.4, -100, 240, 'FOOT', 'FOOT', 'VSS', 'VSS'),
     ('MFS1', 'n', 2, 300, 140, 'VGND', 'SEL', 'STACK', 'VSS'),
@@ -42,14 +42,14 @@ dev = [
 ]
 texts = [
     (-120, -420, 0.3, 'head clamp'),
-    (-60, -300, 0.2, 'two 0.22 um pmos diodes in series: narrower raises the ratio at sf, 125 C and lowers the cell supply at fs, 125 C, where the slow pmos sets VPWR'),
+    (-60, -300, 0.2, 'two 0.2 um pmos diodes in series: narrower raises the ratio at sf, 125 C and lowers the cell supply at fs, 125 C, where the slow pmos sets VPWR'),
     (280, -420, 0.3, 'head switch'),
-    (340, -300, 0.2, '1 um stack: VPWR recovers within 10 mV in the hold-back at ss, -40 C; the stack halves its off current at sf'),
+    (340, -300, 0.2, '1.5 um stack: VPWR recovers within 10 mV in the hold-back at fs, 125 C, 1.32 V, where the pmos clamp leaves it low and the delay is short; wider lowers the ratio at sf'),
     (-120, 60, 0.3, 'foot clamp'),
-    (-60, 180, 0.2, 'two 0.4 um diodes in series: wider holds VGND down at ss, -40 C, where gate tunnelling outweighs the channel currents, but lowers the ratio at sf'),
+    (-60, 180, 0.2, 'two 0.4 um diodes in series: wider holds VGND lower at ss, -40 C, where each clamp carries only about 0.2 pA, but lowers the ratio at sf'),
     (280, 60, 0.3, 'foot switch'),
-    (340, 180, 0.2, "2 um stack: off current a third of the warm cells' at fs, 125 C; VGND rises about 0.34 V in a read at ff, -40 C, 1.32 V"),
-    (-120, 420, 0.25, 'SIZING'),
+    (340, 180, 0.2, "2 um stack: off current about a third of the row's VGND current at fs, 125 C; VGND rises 0.34 to 0.38 V in a read at ff, 1.32 V"),
+    (-120, 420, 0.25, 'sizing from the leakage bench, ratio and cell supply: tt 4.24 and 0.76 V; ss, -40 C 4.59 and 0.37 V; ff, 1.32 V, 125 C 5.41 and 0.76 V; sf, 1.08 V, 125 C 3.09 and 0.52 V; fs, 1.08 V, 125 C 6.13 and 0.44 V; the narrow head clamp holds sf above 3, and the cold and fs supplies fall short of 0.45 V'),
 ]
 write(C + 'rowrail.sch', pins, dev, texts)
 

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Type out cells/timing.sch, the self-timed access pulse.
 
-The pulse flop is a copy of the kit's sg13g2_dfrbpq_1 and the wordline replica
-contains a copy of build/cells/wldriver.spice, so rerun this script (after
-`make netlists`) whenever the wordline driver changes.
+The pulse flop is a transmission-gate master-slave flop of the project, sized so
+that RUN rises with the register clock-to-Q. The wordline replica contains a
+copy of build/cells/wldriver.spice, so rerun this script (after `make netlists`)
+whenever the wordline driver changes.
 """
 
 import os
@@ -11,8 +12,6 @@ import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 WLDRIVER = os.path.join(ROOT, "build/cells/wldriver.spice")
 
 PORTS = [("ipin", "CLK"), ("ipin", "CEQ"), ("ipin", "WEQ"), ("opin", "ACC"),
@@ -34,6 +33,8 @@ def group(title):
 
 def fet(name, kind, drain, gate, source, width, reason):
     body = "VDD" if kind == "p" else "VSS"
+    if any(device[0] == name for device in devices):
+        sys.exit(f"device {name} exists")
     devices.append((name, kind, drain, gate, source, body, width, reason))
 
 
@@ -63,8 +64,19 @@ def load(name, kind, node, width, reason):
     fet(name, kind, rail, node, rail, width, reason)
 
 
-def copy_subckt(path, cell, prefix, ports, reason):
-    net_prefix = prefix[1:]
+def transmission_gate(name, a, b, on, off, wn, wp, reason):
+    fet(name + "N", "n", a, on, b, wn, reason)
+    fet(name + "P", "p", a, off, b, wp, reason)
+
+
+def clocked_inverter(name, inp, out, on, off, wn, wp, reason):
+    fet(name + "PA", "p", name + "_P", inp, "VDD", wp, reason)
+    fet(name + "PB", "p", out, off, name + "_P", wp, reason)
+    fet(name + "NA", "n", out, on, name + "_N", wn, reason)
+    fet(name + "NB", "n", name + "_N", inp, "VSS", wn, reason)
+
+
+def copy_subckt(path, cell, prefix, net_prefix, ports, reason):
     """Copy the transistors of a subcircuit, renaming its inner nets."""
     text = open(path).read()
     match = re.search(r"^\.subckt\s+%s\s+([^\n]*)\n(.*?)^\.ends" % cell, text,
@@ -92,11 +104,26 @@ def copy_subckt(path, cell, prefix, ports, reason):
         fet(prefix + base, kind, nets[0], nets[1], nets[2], round(value, 3), reason)
 
 
-# pulse flop: a copy of the address registers, so RUN rises with their clock-to-Q
-group("pulse flop, a copy of the address registers")
-copy_subckt(KIT_SPICE, "sg13g2_dfrbpq_1", "MF",
-            {"Q": "RUN", "CLK": "CLK", "D": "VDD", "RESET_B": "RSTB", "VDD": "VDD", "VSS": "VSS"},
-            "copy of sg13g2_dfrbpq_1 with D high")
+# pulse flop with D tied high. RUN must rise with AQ and CEQ, so every stage
+# from CLK to RUN is sized as a replica of the register clock-to-Q.
+group("pulse flop, replica of the register clock-to-Q")
+REPLICA = "sized as a replica of the register clock-to-Q"
+inverter("MFC1", "CLK", "FCLKB", 0.74, 1.12, REPLICA)
+inverter("MFC2", "FCLKB", "FCLKI", 0.74, 1.12, REPLICA)
+nand("MFD", ["VDD", "RSTB"], "FDB", 0.3, 0.3, "D input, forced high by the reset")
+transmission_gate("MFT1", "FDB", "FM", "FCLKB", "FCLKI", 0.3, 0.3, "master input, open while CLK is low")
+inverter("MFX", "FM", "FX", 0.42, 0.7, "master output into the slave gate")
+fet("MFMPA", "p", "FMK_P", "FCLKB", "VDD", 0.42, "master keeper")
+fet("MFMPB", "p", "FM", "FX", "FMK_P", 0.42, "master keeper")
+fet("MFMPC", "p", "FM", "RSTB", "VDD", 0.42, "reset pulls the master high in either clock phase")
+fet("MFMNA", "n", "FM", "FCLKI", "FMK_N", 0.42, "master keeper")
+fet("MFMNB", "n", "FMK_N", "FX", "FMK_M", 0.42, "master keeper")
+fet("MFMNC", "n", "FMK_M", "RSTB", "VSS", 0.42, "master keeper")
+transmission_gate("MFT2", "FX", "FS", "FCLKI", "FCLKB", 0.42, 0.42, REPLICA)
+nand("MFR", ["FS", "RSTB"], "FSR", 0.42, 0.42, "slave reset gate")
+clocked_inverter("MFL", "FSR", "FS", "FCLKB", "FCLKI", 0.42, 0.42, "slave keeper, clears the slave while CLK is low")
+inverter("MFS", "FS", "FSB", 0.6, 0.9, REPLICA)
+inverter("MFQ", "FSB", "RUN", 0.74, 1.12, REPLICA)
 
 group("address margin")
 previous = "RUN"
@@ -135,7 +162,8 @@ load("MRFS1", "n", "RSEL", 2.0, "foot switch gate load")
 load("MRFS2", "n", "RSEL", 2.0, "foot switch gate load")
 
 group("wordline replica: wordline driver")
-copy_subckt(WLDRIVER, "wldriver", "MR",
+# inner nets get a prefix of their own, so they cannot join a net of the block
+copy_subckt(WLDRIVER, "wldriver", "MR", "RW_",
             {"SEL": "RSEL", "WL": "RWL", "SELB": "RSELB", "VDD": "VDD", "VSS": "VSS"},
             "copy of wldriver, so the replica tracks the hold-back")
 load("MRHS1", "p", "RSELB", 1.0, "head switch gate load")

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Access bench: the first read of a row settled in standby, with the Q latches inverted.
+
+Run by signoff once per corner and point, from the project's root.
+"""
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import standby  # noqa: E402
+from benchgen import DATA_BITS, edge_time, includes, macro, read, sources, word  # noqa: E402
+from standby import ROWS, rail  # noqa: E402
+
+CORE = "xm.xcore"
+ROW = 5
+SELECT = 2
+
+# At reltol 1e-3 the read stopped with 'timestep too small' (node xbclk.net1) about 2 ns
+# after a clock edge, near SAE, so the read transient runs at 1e-4.
+READ_TOLERANCE = "option reltol=1e-4"
+
+# the read stops before the clock falls; the locked limit is 8 ns
+STOP = edge_time(0) + 9.0
+
+
+def ties():
+    pairs = []
+    for row in range(ROWS):
+        pairs += [(rail(CORE, "vpwr", row), "vdd"), (rail(CORE, "vgnd", row), "0")]
+    return pairs
+
+
+def expected():
+    """The checkerboard's word at ROW and SELECT, one bit a column group."""
+    return [standby.checkerboard(ROW, 4 * bit + SELECT) for bit in range(DATA_BITS)]
+
+
+def latch_levels(vdd):
+    """Each sense amplifier's SR latch and Q on the opposite of the bit it will read."""
+    levels = {}
+    for bit, one in enumerate(expected()):
+        sense = f"{CORE}.xcolumn.xsense{bit}"
+        levels[f"{sense}.y"] = vdd if one else 0.0
+        levels[f"{sense}.x"] = 0.0 if one else vdd
+        levels[f"q{bit}"] = 0.0 if one else vdd
+    return levels
+
+
+def header():
+    """Models and leaf cells from signoff, without KLU, which stalls macro transients."""
+    return [f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}"]
+
+
+def read_deck(circuit, relaxed):
+    wl = f"v({rail(CORE, 'wl', ROW)})"
+    vpwr = f"v({rail(CORE, 'vpwr', ROW)})"
+    vgnd = f"v({rail(CORE, 'vgnd', ROW)})"
+    outputs = " ".join(f"v(q{bit})" for bit in range(DATA_BITS))
+
+    lines = ["* access: first read of a standby row"] + header() + circuit
+    lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
+    lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
+    lines += standby.hold_checks(CORE, standby.checkerboard)
+    lines += ["let op_weak_cells = weak_cells", "let op_cell_supply = cell_supply",
+              f"let op_vpwr = {vpwr}", f"let op_vgnd = {vgnd}",
+              "print op_weak_cells op_cell_supply op_vpwr op_vgnd"]
+    for bit in range(DATA_BITS):
+        lines += [f"let op_q{bit} = v(q{bit})", f"print op_q{bit}"]
+
+    # the transient solves its own operating point, so its first point is checked again
+    lines += ["save v(vbench) v(vdd) v(clk) " + outputs + f" {wl}",
+              "save " + " ".join(f"v({node})" for node in standby.storage_nodes(CORE)),
+              READ_TOLERANCE, f"tran 1n {STOP:g}n"]
+    lines += standby.hold_checks(CORE, standby.checkerboard, "[0]")
+    lines += ["let start_weak_cells = weak_cells", f"let start_vpwr = {vpwr}[0]",
+              f"let start_vgnd = {vgnd}[0]", "print start_weak_cells start_vpwr start_vgnd",
+              "meas tran vbench_level find v(vbench) at=1n",
+              "let half = vbench_level / 2",
+              "let tenth = vbench_level / 10",
+              "meas tran clk_edge when v(clk)=half rise=1"]
+    for bit, one in enumerate(expected()):
+        direction = "rise" if one else "fall"
+        lines.append(f"meas tran q{bit}_edge when v(q{bit})=half {direction}=1")
+    lines += [f"meas tran vdda_wl find v(vdd) when {wl}=tenth rise=1",
+              f"meas tran vpwr_wl find {vpwr} when {wl}=tenth rise=1",
+              f"meas tran vgnd_wl find {vgnd} when {wl}=tenth rise=1",
+              "let last = q0_edge"]
+    for bit in range(1, DATA_BITS):
+        lines.append(f"let last = (q{bit}_edge gt last) ? q{bit}_edge : last")
+    lines += ["let t_access_ns = (last - clk_edge) * 1e9",
+              "let vpwr_at_wl_mv = (vdda_wl - vpwr_wl) * 1e3",
+              "let vgnd_at_wl_mv = vgnd_wl * 1e3",
+              "print t_access_ns vpwr_at_wl_mv vgnd_at_wl_mv",
+              "rusage totiter traniter", ".endc", ".end"]
+    return lines
+
+
+def main():
+    os.chdir(os.environ.get("SIGNOFF_DIR", os.getcwd()))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    circuit = includes() + macro() + ["VDD vdd 0 {vdd}"] + sources([read(word(ROW, SELECT))])
+
+    # standby point: periphery settled on tied rails, ties opened, then a true op
+    start = standby.cell_levels(CORE, standby.checkerboard, vdd, 0.0)
+    start.update(latch_levels(vdd))
+    settled = standby.settle("settle", circuit, ties(), start)
+    relaxed = standby.relax("relax", circuit, ties(), settled)
+    found = standby.figures(standby.run("access", read_deck(circuit, relaxed)))
+
+    names = ["op_weak_cells", "op_cell_supply", "op_vpwr", "op_vgnd", "start_weak_cells",
+             "start_vpwr", "start_vgnd", "t_access_ns", "vpwr_at_wl_mv", "vgnd_at_wl_mv"]
+    names += [f"op_q{bit}" for bit in range(DATA_BITS)]
+    missing = [name for name in names if name not in found]
+    if missing:
+        sys.exit(f"access: {', '.join(missing)} not measured")
+    weak = found["op_weak_cells"] + found["start_weak_cells"]
+    if weak:
+        sys.exit(f"access: {weak:g} cells below half their cell supply or of the wrong sign")
+    moved = max(abs(found["op_vpwr"] - found["start_vpwr"]), abs(found["op_vgnd"] - found["start_vgnd"]))
+    if moved > 1e-3:
+        sys.exit(f"access: the read started {1e3 * moved:.1f} mV away from the operating point")
+    unchanged = [bit for bit, one in enumerate(expected())
+                 if (found[f"op_q{bit}"] > vdd / 2) == one]
+    if unchanged:
+        sys.exit(f"access: Q{', Q'.join(map(str, unchanged))} already held the word read")
+
+    print(f"t_access_ns = {found['t_access_ns']:.4f}")
+    print(f"vpwr_at_wl_mv = {found['vpwr_at_wl_mv']:.3f}")
+    print(f"vgnd_at_wl_mv = {found['vgnd_at_wl_mv']:.3f}")
+    print(f"standby_cell_supply_mv = {1e3 * found['op_cell_supply']:.2f}")
+    print(f"cpu_s = {standby.child_cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()
