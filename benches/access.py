@@ -19,8 +19,8 @@ CORE = "xm.xcore"
 ROW = 5
 SELECT = 2
 
-# At reltol 1e-3 the read stopped with 'timestep too small' (node xbclk.net1) about 2 ns
-# after a clock edge, near SAE, so the read transient runs at 1e-4.
+# At reltol 1e-3 macro transients stopped with 'timestep too small' (node xbclk.net1)
+# about 1.8 ns after a clock edge, as the wordline rises, so the read runs at 1e-4.
 READ_TOLERANCE = "option reltol=1e-4"
 
 # the read stops before the clock falls; the locked limit is 8 ns

@@ -18,9 +18,9 @@ from standby import COLUMNS, ROWS, rail  # noqa: E402
 WORDS = 64
 CORE = "xm.xcore"
 
-# At reltol 1e-3 the read stopped with 'timestep too small' (node xbclk.net1) about 2 ns
-# after a clock edge, near SAE, so the read transient runs at 1e-4.
-READ_TOLERANCE = "option reltol=1e-4"
+# At reltol 1e-3 both transients stopped with 'timestep too small' (node xbclk.net1) about
+# 1.8 ns after a clock edge, as the wordline rises, so they run at 1e-4.
+TRANSIENT_TOLERANCE = "option reltol=1e-4"
 
 # the supply returns from standby over this window, well before the first read edge
 RAMP_START = 2.0
@@ -77,7 +77,7 @@ def write_pattern(circuit, cycles, relaxed):
     lines = ["* retention: pattern written through the ports"] + header() + circuit
     lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
     lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "save v(vbench)",
-              f"tran 1n {stop:g}n", "wrnodev write.txt", "rusage totiter traniter",
+              TRANSIENT_TOLERANCE, f"tran 1n {stop:g}n", "wrnodev write.txt", "rusage totiter traniter",
               ".endc", ".end"]
     standby.run("write", lines)
     return standby.read_levels("write.txt")
@@ -107,7 +107,7 @@ def standby_read(circuit, cycles, relaxed, written, pattern, words):
 
     # the transient solves its own operating point, so its first point is held against the op
     lines += ["save v(vbench) v(q0) v(q1) v(q2) v(q3) " + " ".join(f"v({node})" for node in rails),
-              READ_TOLERANCE, f"tran 1n {stop:g}n"]
+              TRANSIENT_TOLERANCE, f"tran 1n {stop:g}n"]
     for index, node in enumerate(rails):
         lines += [f"let start_rail{index} = v({node})[0]", f"print start_rail{index}"]
     reads = [(index, pattern_word(address, pattern), ["bit_errors"])

@@ -105,7 +105,10 @@ def copy_subckt(path, cell, prefix, net_prefix, ports, reason):
 
 
 # pulse flop with D tied high. RUN must rise with AQ and CEQ, so every stage
-# from CLK to RUN is sized as a replica of the register clock-to-Q.
+# from CLK to RUN is sized as a replica of the register clock-to-Q. The reset
+# closes a loop through RUND, and with smaller clock inverters (0.5/0.8) or
+# keepers (0.15) the ss operating point was found by neither gmin nor source
+# stepping, so keep these sizes unless the operating point is checked again.
 group("pulse flop, replica of the register clock-to-Q")
 REPLICA = "sized as a replica of the register clock-to-Q"
 inverter("MFC1", "CLK", "FCLKB", 0.74, 1.12, REPLICA)
@@ -166,8 +169,8 @@ group("wordline replica: wordline driver")
 copy_subckt(WLDRIVER, "wldriver", "MR", "RW_",
             {"SEL": "RSEL", "WL": "RWL", "SELB": "RSELB", "VDD": "VDD", "VSS": "VSS"},
             "copy of wldriver, so the replica tracks the hold-back")
-load("MRHS1", "p", "RSELB", 1.0, "head switch gate load")
-load("MRHS2", "p", "RSELB", 1.0, "head switch gate load")
+load("MRHS1", "p", "RSELB", 1.5, "head switch gate load")
+load("MRHS2", "p", "RSELB", 1.5, "head switch gate load")
 load("MRWL", "n", "RWL", 8.0, "32 access gates and 40 um of wordline")
 
 group("data phase")
