@@ -57,13 +57,9 @@ def standby_current(name, circuit, levels):
               "let periphery_pa = -1e12 * i_vdd",
               "print end_weak_cells end_cell_supply array_pa wordline_pa periphery_pa",
               ".endc", ".end"]
-    found = standby.figures(standby.run(name, lines))
-    missing = [key for key in ("op_weak_cells", "op_cell_supply", "end_weak_cells",
-                               "end_cell_supply", "array_pa", "wordline_pa", "periphery_pa")
-               if key not in found]
-    if missing:
-        sys.exit(f"{name}: {', '.join(missing)} not measured")
-    return found
+    return standby.measure(name, lines, ("op_weak_cells", "op_cell_supply", "end_weak_cells",
+                                         "end_cell_supply", "array_pa", "wordline_pa",
+                                         "periphery_pa"))
 
 
 def main():

@@ -95,6 +95,15 @@ def figures(log):
     return found
 
 
+def measure(name, lines, keys):
+    """Run a deck and return its figures, stopping when any of keys was not printed."""
+    found = figures(run(name, lines))
+    missing = [key for key in keys if key not in found]
+    if missing:
+        sys.exit(f"{name}: {', '.join(missing)} not measured")
+    return found
+
+
 def read_levels(path):
     """Node voltages from a file written by wrnodev."""
     levels = {}

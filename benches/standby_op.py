@@ -41,13 +41,9 @@ def operating_point(name, levels):
         for kind in ("vpwr", "vgnd"):
             lines += [f"let {kind}{row} = v({rail('xm', kind, row)})", f"print {kind}{row}"]
     lines += [".endc", ".end"]
-    found = standby.figures(standby.run(name, lines))
     names = ["weak_cells", "cell_supply"] + [f"{kind}{row}" for row in range(ROWS)
                                              for kind in ("vpwr", "vgnd")]
-    missing = [key for key in names if key not in found]
-    if missing:
-        sys.exit(f"{name}: {', '.join(missing)} not measured")
-    return found
+    return standby.measure(name, lines, names)
 
 
 def main():

@@ -25,7 +25,7 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - R3
      - The foot switch sits in two budgets. A narrow switch lifts VGND by about 0.15 V under 16 read currents at ff, -40 C, 1.32 V, and a wide one pins VGND near VSS in standby.
      - serious
-     - The foot switch is a two-device stack sized for its off current and for the read current, and a small access device limits the read current.
+     - The foot switch is a two-device stack of 2 um devices sized for its off current, and a minimum access device limits the read current. The VGND rise in a read at 1.32 V is 0.27 to 0.38 V, above the 50 mV budget, and the read SNM still holds.
      - read_snm (all 16 cells reading through the real foot switch) and leakage (switch in place)
    * - R4
      - CLK parked high at key-off after an access kept ACC, SEL and WL high, so the row kept full rails.
