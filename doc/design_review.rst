@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reading and hand calculation, against the specification, the architecture and the locked limits. A second review of the plan added three cases (C1 to C3). Each finding below gives the failing case, its severity, the fix and the test or run that covers it. Where a run is named, its figures are in the README's table of results.
+The plan was reviewed before design work began, by reading and hand calculation, against the specification, the architecture and the locked limits. A second review of the plan added three cases (C1 to C3). Each finding below gives the failing case, its severity, the fix and the test or run that covers it. Where a run is named, its figures are in the README's table of results. The function bench, which covers R4 to R6 and C1, does not reach its measurements yet, because its whole-macro transient stops on "timestep too small", so those cases are built into the bench but not yet shown by a figure.
 
 .. list-table::
    :header-rows: 1

@@ -15,14 +15,14 @@ tisane-sram is a 256-bit retention SRAM macro for IHP SG13G2, organised as 64 wo
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI run 1" is the first whole run of `.ci/run` on a clean clone on 2026-12-25, stopped after the figures named here were written because its function runs had aborted. "CI run 2" is the second whole run, with the function and power benches as committed. Nothing has been extracted yet, and no model exists.
+Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI run 1" is the first run of `.ci/run` on a clean clone on 2026-12-25, stopped after the figures named here were written because its function runs had aborted. "CI run 2" is the second run, with the function bench as committed. Nothing has been extracted yet, and no model exists.
 
 | row | limit | result | run |
 |---|---|---|---|
-| function_tt, bits in error at tt | 0 | FUNCTION_TT | CI run 2 |
-| function, bits in error at every corner | 0 | FUNCTION_ALL | CI run 2 |
-| parked_rows_selected (project row) | 0 | PARKED | CI run 2 |
-| reset_during_write (project row) | 0 | RESET | CI run 2 |
+| function_tt, bits in error at tt | 0 | not measured: the transient stops on "timestep too small" at 231.6 ns | CI run 2 |
+| function, bits in error at every corner | 0 | not measured at tt and ss (the transient stops at 231.6 and 238.4 ns); ff, fs and sf had not finished when this was written | CI run 2 |
+| parked_rows_selected (project row) | 0 | not measured, as function_tt | CI run 2 |
+| reset_during_write (project row) | 0 | not measured, as function_tt | CI run 2 |
 | leakage ratio, baseline over warm | 3 or more | 4.24 tt, 4.59 ss, 5.41 ff, 3.09 sf, 6.13 fs | CI run 1 |
 | leakage_10x (stretch, tt) | 10 | 4.24, not met | CI run 1 |
 | standby_op, rail difference of two operating points | 10 mV | 0.026 mV at most (ss, 1.08 V) | CI run 1 |
@@ -30,7 +30,7 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, est
 | hold SNM, mean - 4 sigma, 30 samples, 1.08 V | 40 mV | 77.2 mV (ss, -40 C; mean 133.6, sigma 14.1); 150 to 225 mV elsewhere | CI run 1 |
 | read SNM, mean - 4 sigma, 30 samples, 1.32 V | 30 mV | 106.3 mV (ff, 125 C; mean 170.6, sigma 16.1); 129 to 150 mV elsewhere | CI run 1 |
 | access, clock to Q from a standby row, 1.08 V | 8 ns | 4.22 ns ss, 3.20 tt, 3.34 fs, 3.09 sf, 2.50 ff | CI run 1 |
-| active power, 50 MHz, tt, 1.2 V | 120 uW | POWER | CI run 2 |
+| active power, 50 MHz, tt, 1.2 V | 120 uW | 90.7 uW | CI run 1 |
 | senseamp_offset_sigma (project row) | 25 mV | 12.3 mV (tt, 30 samples) | CI run 1 |
 | retention, bits in error | 0 | not measured: CI stops each run after 2 minutes | CI run 2 |
 | retention_0v95 (stretch) | 0 | not measured, as retention | CI run 2 |
@@ -120,7 +120,7 @@ The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the b
 
 A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads) costs 15 to 20 s of CPU at reltol 1e-3 and 26 to 40 s at reltol 1e-4, at about 20 ms a Newton iteration and 6 iterations a time point, measured on this machine with other simulations running (function deck at tt, 3 to 8 cycles, and retention write runs). A retention run of about 130 cycles therefore needs 35 to 80 CPU minutes, and the 22 runs of its rows 13 to 30 CPU hours, which CI cannot give. CI stops each retention run after 2 minutes, so both retention rows stay open, and no whole retention run has been recorded yet. Shortened retention runs of 4 words written and read at tt passed with no bit error at 1.2 V and with a standby supply of 0.95 V.
 
-CI_TIME
+No whole CI run has finished yet. CI run 1 was stopped after about 25 minutes on 8 cores, when every bench but function (aborted at tt) and retention (stopped at 2 minutes) had written its figures. CI run 2 had run 25 minutes on 8 cores when this was written, with the function runs at ff, fs and sf still going at about 40 s of CPU a cycle. CI's wall time therefore lies above 25 minutes and is set by the function runs, which are allowed 60 minutes each.
 
 ## Open items
 
