@@ -20,7 +20,7 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, est
 | row | limit | result | run |
 |---|---|---|---|
 | function_tt, bits in error at tt | 0 | not measured: the transient stops on "timestep too small" at 231.6 ns | CI run 2 |
-| function, bits in error at every corner | 0 | not measured at tt and ss (the transient stops at 231.6 and 238.4 ns); ff, fs and sf had not finished when this was written | CI run 2 |
+| function, bits in error at every corner | 0 | 0 at ff (with 0 reset errors and 0 rows left selected); not measured at tt and ss (the transient stops at 231.6 and 238.4 ns); fs and sf had not finished when this was written | CI run 2 |
 | parked_rows_selected (project row) | 0 | not measured, as function_tt | CI run 2 |
 | reset_during_write (project row) | 0 | not measured, as function_tt | CI run 2 |
 | leakage ratio, baseline over warm | 3 or more | 4.24 tt, 4.59 ss, 5.41 ff, 3.09 sf, 6.13 fs | CI run 1 |
@@ -120,7 +120,7 @@ The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the b
 
 A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads) costs 15 to 20 s of CPU at reltol 1e-3 and 26 to 40 s at reltol 1e-4, at about 20 ms a Newton iteration and 6 iterations a time point, measured on this machine with other simulations running (function deck at tt, 3 to 8 cycles, and retention write runs). A retention run of about 130 cycles therefore needs 35 to 80 CPU minutes, and the 22 runs of its rows 13 to 30 CPU hours, which CI cannot give. CI stops each retention run after 2 minutes, so both retention rows stay open, and no whole retention run has been recorded yet. Shortened retention runs of 4 words written and read at tt passed with no bit error at 1.2 V and with a standby supply of 0.95 V.
 
-No whole CI run has finished yet. CI run 1 was stopped after about 25 minutes on 8 cores, when every bench but function (aborted at tt) and retention (stopped at 2 minutes) had written its figures. CI run 2 had run 25 minutes on 8 cores when this was written, with the function runs at ff, fs and sf still going at about 40 s of CPU a cycle. CI's wall time therefore lies above 25 minutes and is set by the function runs, which are allowed 60 minutes each.
+No whole CI run has finished yet. CI run 1 was stopped after about 25 minutes on 8 cores, when every bench but function (aborted at tt) and retention (stopped at 2 minutes) had written its figures. CI run 2 had run 32 minutes on 8 cores when this was written, with the function runs at fs and sf still going at about 40 s of CPU a cycle. CI's wall time therefore lies above 32 minutes and is set by the function runs, which are allowed 60 minutes each.
 
 ## Open items
 
