@@ -112,7 +112,7 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 | power | deck (typed out by scripts/gen_power.py) | write and read alternating between two rows, macro supply energy over 10 cycles |
 | senseamp_offset | deck | offset of the sense amplifier by bisection on the DL/DLB split |
 
-The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain. The function and power benches run at reltol 1e-4 with a 1 Tohm shunt on every node, because whole-macro transients stopped on "timestep too small" without it.
+The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain. The function bench runs at reltol 1e-4 with a 1 Tohm shunt on every node and the power bench at reltol 1e-4, because whole-macro transients stopped on "timestep too small" at reltol 1e-3. The function transient still stops at tt and ss (see the table of results).
 
 The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files.
 
