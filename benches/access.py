@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import standby  # noqa: E402
 from benchgen import DATA_BITS, edge_time, includes, macro, read, sources, word  # noqa: E402
-from standby import ROWS, rail  # noqa: E402
+from standby import rail  # noqa: E402
 
 CORE = "xm.xcore"
 ROW = 5
@@ -25,13 +25,6 @@ READ_TOLERANCE = "option reltol=1e-4"
 
 # the read stops before the clock falls; the locked limit is 8 ns
 STOP = edge_time(0) + 9.0
-
-
-def ties():
-    pairs = []
-    for row in range(ROWS):
-        pairs += [(rail(CORE, "vpwr", row), "vdd"), (rail(CORE, "vgnd", row), "0")]
-    return pairs
 
 
 def expected():
@@ -50,19 +43,13 @@ def latch_levels(vdd):
     return levels
 
 
-def header():
-    """Models and leaf cells from signoff, without KLU, which stalls macro transients."""
-    return [f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}"]
-
-
 def read_deck(circuit, relaxed):
     wl = f"v({rail(CORE, 'wl', ROW)})"
     vpwr = f"v({rail(CORE, 'vpwr', ROW)})"
     vgnd = f"v({rail(CORE, 'vgnd', ROW)})"
     outputs = " ".join(f"v(q{bit})" for bit in range(DATA_BITS))
 
-    lines = ["* access: first read of a standby row"] + header() + circuit
+    lines = ["* access: first read of a standby row"] + standby.header(klu=False) + circuit
     lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
     lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
     lines += standby.hold_checks(CORE, standby.checkerboard)
@@ -108,8 +95,8 @@ def main():
     # standby point: periphery settled on tied rails, ties opened, then a true op
     start = standby.cell_levels(CORE, standby.checkerboard, vdd, 0.0)
     start.update(latch_levels(vdd))
-    settled = standby.settle("settle", circuit, ties(), start)
-    relaxed = standby.relax("relax", circuit, ties(), settled)
+    settled = standby.settle("settle", circuit, standby.rail_ties(CORE, "vdd", "0"), start)
+    relaxed = standby.relax("relax", circuit, standby.rail_ties(CORE, "vdd", "0"), settled)
     found = standby.figures(standby.run("access", read_deck(circuit, relaxed)))
 
     names = ["op_weak_cells", "op_cell_supply", "op_vpwr", "op_vgnd", "start_weak_cells",

@@ -38,19 +38,6 @@ def holds_one(row, column, pattern, words=WORDS):
     return one if 4 * row + column % 4 < words else not one
 
 
-def ties():
-    pairs = []
-    for row in range(ROWS):
-        pairs += [(rail(CORE, "vpwr", row), "vdd"), (rail(CORE, "vgnd", row), "0")]
-    return pairs
-
-
-def header():
-    """Models and leaf cells from signoff, without KLU, which stalls macro transients."""
-    return [f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}"]
-
-
 def write_circuit(pattern, words):
     cycles = [idle(rst_n=0)] + [write(address, pattern_word(address, pattern))
                                 for address in range(words)]
@@ -74,7 +61,7 @@ def write_pattern(circuit, cycles, relaxed):
     so the transient starts from the relaxed standby point by plain Newton.
     """
     stop = edge_time(cycles - 1) + 15.0
-    lines = ["* retention: pattern written through the ports"] + header() + circuit
+    lines = ["* retention: pattern written through the ports"] + standby.header(klu=False) + circuit
     lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
     lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "save v(vbench)",
               TRANSIENT_TOLERANCE, f"tran 1n {stop:g}n", "wrnodev write.txt", "rusage totiter traniter",
@@ -95,7 +82,7 @@ def scaled(levels, factor):
 def standby_read(circuit, cycles, relaxed, written, pattern, words):
     """True operating point from the relaxed rails, cell checks, then every word read."""
     stop = edge_time(cycles - 1) + 20.0
-    lines = ["* retention: standby operating point and read through the ports"] + header() + circuit
+    lines = ["* retention: standby operating point and read through the ports"] + standby.header(klu=False) + circuit
     lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
     lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
     lines += standby.hold_checks(CORE, written)
@@ -148,15 +135,15 @@ def main():
     # write from the inverse, so that every written cell flips
     circuit, write_cycles = write_circuit(pattern, words)
     start = standby.cell_levels(CORE, inverse, vdd, 0.0)
-    settled = standby.settle("settle", circuit, ties(), start)
-    before = standby.relax("relax_write", circuit, ties(), settled)
+    settled = standby.settle("settle", circuit, standby.rail_ties(CORE, "vdd", "0"), start)
+    before = standby.relax("relax_write", circuit, standby.rail_ties(CORE, "vdd", "0"), settled)
     levels = write_pattern(circuit, write_cycles, before)
 
     # standby point of the written cells, at the standby supply
     circuit, read_cycles = read_circuit(vdd, vstandby, words)
     if vstandby is not None:
         levels = scaled(levels, vstandby / vdd)
-    relaxed = standby.relax("relax", circuit, ties(), levels)
+    relaxed = standby.relax("relax", circuit, standby.rail_ties(CORE, "vdd", "0"), levels)
     found = standby_read(circuit, read_cycles, relaxed, written, pattern, words)
 
     cpu = standby.child_cpu_seconds()

@@ -39,11 +39,21 @@ FAILURES = re.compile(r"^\s*Error|simulation\(s\) aborted|Transient op started|"
                       r"singular matrix|no convergence", re.MULTILINE | re.IGNORECASE)
 
 
-def header():
-    """Models, temperature and parameters from signoff, then the leaf cells."""
-    return [f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}",
-            ".option klu"]
+def header(klu=True):
+    """Models, temperature and parameters from signoff, then the leaf cells.
+
+    Macro transients leave KLU out, because it stalled them."""
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return lines + [".option klu"] * klu
+
+
+def rail_ties(prefix, power, ground):
+    """A tie of every row's VPWR to power and VGND to ground, for relax."""
+    pairs = []
+    for row in range(ROWS):
+        pairs += [(rail(prefix, "vpwr", row), power), (rail(prefix, "vgnd", row), ground)]
+    return pairs
 
 
 SUPPLIES = ("vdda", "vddb", "vddw", "vdd")
