@@ -9,6 +9,9 @@ SAMPLE = 9.0
 
 ADDRESS_BITS = 6
 DATA_BITS = 4
+ROWS = 16
+COLUMNS = 16
+CORE = "xm.xcore"
 STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MACRO_FILES = ["row", "array", "decoder", "column", "tisane"]
 
@@ -155,3 +158,33 @@ def read_checks(reads, counters):
             for name in names:
                 lines.append(f"let {name} = {name} + {wrong}")
     return lines
+
+
+def cell_node(row, column, node, prefix=CORE):
+    return f"{prefix}.xarray.xrow{row}.xcell{column}.{node}"
+
+
+def held_cells(holds_one, prefix=CORE):
+    """.ic lines that start every cell at full levels, Q high where holds_one(row, column).
+
+    The macro's operating point from scratch puts every cell at Q = QB, and a row that
+    then opens resolves 16 metastable cells at once, where the transient stopped.
+    """
+    lines = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            high, low = ("q", "qb") if holds_one(row, column) else ("qb", "q")
+            lines.append(f".ic v({cell_node(row, column, high, prefix)})={{vdd}} "
+                         f"v({cell_node(row, column, low, prefix)})=0")
+    return lines
+
+
+# A row that opens from standby gave a NaN iterate on a large step and no smaller
+# step recovered, so macro transients use KLU and a 100 ps limit.
+MAX_STEP = 0.1
+SOLVER = ".option klu"
+
+
+def transient(stop, cycles):
+    """Control lines of a macro transient and the cycle count that cpu_post reads."""
+    return [f"tran 1n {stop:g}n 0 {MAX_STEP:g}n", f"echo \"bench_cycles = {cycles}\"", "rusage time"]
