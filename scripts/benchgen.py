@@ -119,15 +119,21 @@ def includes(root="$ROOT"):
     return lines
 
 
-def macro(instance="XM", core=False):
+def macro(instance="XM", core=False, probes=False):
     """The macro between its input buffers and its flip-flop loads.
 
     The bench supply vbench feeds the buffers and loads; the macro runs from vdd
-    (and, for the core, from vdda, vddb and vddw).
+    (and, for the core, from vdda, vddb and vddw). With probes, a 0 V source
+    VP<input> between each buffer and its pin carries the pin's own current.
     """
     lines = ["VBENCH vbench 0 {vdd}"]
     for name in INPUTS:
-        lines.append(f"XB{name} {name.lower()} in_{name.lower()} vbench 0 sg13g2_buf_1")
+        pin = name.lower()
+        if probes:
+            lines.append(f"XB{name} drive_{pin} in_{pin} vbench 0 sg13g2_buf_1")
+            lines.append(f"VP{name} drive_{pin} {pin} 0")
+        else:
+            lines.append(f"XB{name} {pin} in_{pin} vbench 0 sg13g2_buf_1")
     ports = (["clk", "ce", "we"] + [f"a{i}" for i in range(ADDRESS_BITS)]
              + [f"d{i}" for i in range(DATA_BITS)] + [f"q{i}" for i in range(DATA_BITS)]
              + ["rst_n"])

@@ -30,7 +30,7 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, est
 | hold SNM, mean - 4 sigma, 30 samples, 1.08 V | 40 mV | 77.2 mV (ss, -40 C; mean 133.6, sigma 14.1); 150 to 225 mV elsewhere | CI run 1 |
 | read SNM, mean - 4 sigma, 30 samples, 1.32 V | 30 mV | 106.3 mV (ff, 125 C; mean 170.6, sigma 16.1); 129 to 150 mV elsewhere | CI run 1 |
 | access, clock to Q from a standby row, 1.08 V | 8 ns | 4.22 ns ss, 3.20 tt, 3.34 fs, 3.09 sf, 2.50 ff | CI run 1 |
-| active power, 50 MHz, tt, 1.2 V | 120 uW | 90.7 uW | CI run 1 |
+| active power, 50 MHz, tt, 1.2 V | 120 uW | 88.6 uW from VDD with 0 read errors, and 4.3 uW more spent by the bench drivers on the input pins | signoff sim at tt |
 | senseamp_offset_sigma (project row) | 25 mV | 12.3 mV (tt, 30 samples) | CI run 1 |
 | retention, bits in error | 0 | not measured: CI stops each run after 2 minutes | CI run 2 |
 | retention_0v95 (stretch) | 0 | not measured, as retention | CI run 2 |
@@ -109,16 +109,18 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 | leakage | command, benches/leakage.py | array current I(VDDA) + I(VDDB) + I(VDDW) warm and with every row's clamps shorted, periphery and total, from a transient that starts at the operating point |
 | hold_snm, read_snm | decks with tisane.snm_post | butterfly of one cell by forcing each storage node, on the settled rails held by bench sources (hold) or with the row open and the bitlines precharged (read) |
 | access | command, benches/access.py | one read of a standby row whose Q latches start inverted |
-| power | deck (typed out by scripts/gen_power.py) | write and read alternating between two rows, macro supply energy over 10 cycles |
+| power | deck (typed out by scripts/gen_power.py) | a write of one row and a read of the other in turn, with 1111 in one row and 0000 in the other so that Q toggles on every read, then the VDD power, the drivers' power on the input pins over 10 cycles and the reads in error |
 | senseamp_offset | deck | offset of the sense amplifier by bisection on the DL/DLB split |
 
-The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain. The function bench runs at reltol 1e-4 with a 1 Tohm shunt on every node and the power bench at reltol 1e-4, because whole-macro transients stopped on "timestep too small" at reltol 1e-3. The function transient still stops at tt and ss (see the table of results).
+The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain. The function bench runs at reltol 1e-4 with a 1 Tohm shunt on every node, because whole-macro transients stopped on "timestep too small" at reltol 1e-3. The function transient still stops at tt and ss (see the table of results). The power bench starts every cell at a full level and runs with KLU and a 100 ps maximum step at reltol 1e-3, with no shunt. Its input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin. The integral of v(pin) * i(pin) is not used, because it nets out the charge that the pin capacitance returns to ground through the driver.
 
 The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files.
 
 ## CPU time
 
 A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads) costs 15 to 20 s of CPU at reltol 1e-3 and 26 to 40 s at reltol 1e-4, at about 20 ms a Newton iteration and 6 iterations a time point, measured on this machine with other simulations running (function deck at tt, 3 to 8 cycles, and retention write runs). A retention run of about 130 cycles therefore needs 35 to 80 CPU minutes, and the 22 runs of its rows 13 to 30 CPU hours, which CI cannot give. CI stops each retention run after 2 minutes, so both retention rows stay open, and no whole retention run has been recorded yet. Shortened retention runs of 4 words written and read at tt passed with no bit error at 1.2 V and with a standby supply of 0.95 V.
+
+The power bench (15 cycles) took 20.0 s of CPU a cycle at tt as printed by cpu_s_per_cycle, and 5.1 minutes of wall time on one core.
 
 No whole CI run has finished yet. CI run 1 was stopped after about 25 minutes on 8 cores, when every bench but function (aborted at tt) and retention (stopped at 2 minutes) had written its figures. CI run 2 had run 32 minutes on 8 cores when this was written, with the function runs at fs and sf still going at about 40 s of CPU a cycle. CI's wall time therefore lies above 32 minutes and is set by the function runs, which are allowed 60 minutes each.
 
