@@ -185,6 +185,22 @@ def held_cells(holds_one, prefix=CORE):
     return lines
 
 
+def opposite_to_first_writes(cycles):
+    """holds_one for held_cells: every cell starts opposite to the first word written into it,
+    so each first write flips it; cells never written start as the checkerboard."""
+    first = {}
+    for cycle in cycles:
+        if cycle.ce and cycle.we and cycle.rst_n:
+            first.setdefault(cycle.address, cycle.data)
+
+    def holds_one(row, column):
+        address, bit = word(row, column % 4), column // 4
+        if address in first:
+            return not (first[address] >> bit) & 1
+        return (row + column) % 2 == 1
+    return holds_one
+
+
 # A row that opens from standby gave a NaN iterate on a large step and no smaller
 # step recovered, so macro transients use KLU and a 100 ps limit.
 MAX_STEP = 0.1

@@ -6,8 +6,9 @@ import sys
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchgen import (SOLVER, edge_time, held_cells, idle, includes, macro, read,  # noqa: E402
-                      read_checks, sources, transient, word, write)
+from benchgen import (SOLVER, edge_time, held_cells, idle, includes, macro,  # noqa: E402
+                      opposite_to_first_writes, read, read_checks, sources, transient, word,
+                      write)
 
 ROWS = 16
 ONES, ZEROS, ODD, EVEN = 0b1111, 0b0000, 0b0101, 0b1010
@@ -62,22 +63,6 @@ def plan():
     return cycles, reads, reset
 
 
-def start_levels(cycles):
-    """Every cell starts opposite to the first word written into it, so each write flips it;
-    cells never written start as the checkerboard."""
-    first = {}
-    for cycle in cycles:
-        if cycle.ce and cycle.we and cycle.rst_n:
-            first.setdefault(cycle.address, cycle.data)
-
-    def holds_one(row, column):
-        address, bit = word(row, column % 4), column // 4
-        if address in first:
-            return not (first[address] >> bit) & 1
-        return (row + column) % 2 == 1
-    return holds_one
-
-
 def check_plan(cycles):
     writes = [c for c in cycles if c.ce and c.we and c.rst_n][:ROWS]
     for first, second in zip(writes, writes[1:]):
@@ -102,7 +87,7 @@ def main():
     out += macro()
     out.append("VDD vdd 0 {vdd}")
     out += sources(cycles, park_high=True, extra=reset)
-    out += held_cells(start_levels(cycles))
+    out += held_cells(opposite_to_first_writes(cycles))
     out += [".control", "set num_threads=1",
             "save v(vbench) v(q0) v(q1) v(q2) v(q3) " + selects]
     out += transient(stop, len(cycles))

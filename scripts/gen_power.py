@@ -6,8 +6,9 @@ import sys
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchgen import (DATA_BITS, INPUTS, PERIOD, SOLVER, edge_time, held_cells, idle,  # noqa: E402
-                      includes, macro, read, read_checks, sources, transient, word, write)
+from benchgen import (DATA_BITS, INPUTS, PERIOD, SOLVER, edge_time, held_cells,  # noqa: E402
+                      idle, includes, macro, opposite_to_first_writes, read, read_checks,
+                      sources, transient, word, write)
 
 WARM_UP = 4
 MEASURED = 10
@@ -44,21 +45,6 @@ def check_plan(cycles, reads):
         assert first ^ second == (1 << DATA_BITS) - 1
 
 
-def start_levels(cycles):
-    """Every written cell starts opposite to its first word; the rest hold the checkerboard."""
-    first = {}
-    for cycle in cycles:
-        if cycle.ce and cycle.we:
-            first.setdefault(cycle.address, cycle.data)
-
-    def holds_one(row, column):
-        address, bit = word(row, column % 4), column // 4
-        if address in first:
-            return not (first[address] >> bit) & 1
-        return (row + column) % 2 == 1
-    return holds_one
-
-
 def positive(vector):
     return f"({vector} + abs({vector})) / 2"
 
@@ -78,7 +64,7 @@ def main():
     out += macro(probes=True)
     out.append("VDD vdd 0 {vdd}")
     out += sources(cycles)
-    out += held_cells(start_levels(cycles))
+    out += held_cells(opposite_to_first_writes(cycles))
     out += [".control", "set num_threads=1",
             "save vdd#branch v(vdd) v(vbench) v(q0) v(q1) v(q2) v(q3) " + " ".join(probes)]
     out += transient(stop, len(cycles))
