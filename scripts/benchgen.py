@@ -207,6 +207,14 @@ MAX_STEP = 0.1
 SOLVER = ".option klu"
 
 
-def transient(stop, cycles):
-    """Control lines of a macro transient and the cycle count that cpu_post reads."""
-    return [f"tran 1n {stop:g}n 0 {MAX_STEP:g}n", f"echo \"bench_cycles = {cycles}\"", "rusage time"]
+def transient(stop):
+    return [f"tran 1n {stop:g}n 0 {MAX_STEP:g}n", "rusage time"]
+
+
+def figures(stop, cycles, names):
+    """Echo the figures, and the cycle count that cpu_post reads, only for a run that
+    reached its end, since an aborted transient leaves them unmeasured."""
+    lines = [f"if time[length(time) - 1] ge {stop * 0.999:g}e-9",
+             f"  echo \"bench_cycles = {cycles}\""]
+    lines += [f"  echo \"{name} = $&{name}\"" for name in names]
+    return lines + ["end"]

@@ -6,9 +6,9 @@ import sys
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchgen import (SOLVER, edge_time, held_cells, idle, includes, macro,  # noqa: E402
-                      opposite_to_first_writes, read, read_checks, sources, transient, word,
-                      write)
+from benchgen import (SOLVER, edge_time, figures, held_cells, idle, includes,  # noqa: E402
+                      macro, opposite_to_first_writes, read, read_checks, sources, transient,
+                      word, write)
 
 ROWS = 16
 ONES, ZEROS, ODD, EVEN = 0b1111, 0b0000, 0b0101, 0b1010
@@ -90,20 +90,15 @@ def main():
     out += held_cells(opposite_to_first_writes(cycles))
     out += [".control", "set num_threads=1",
             "save v(vbench) v(q0) v(q1) v(q2) v(q3) " + selects]
-    out += transient(stop, len(cycles))
+    out += transient(stop)
     out += read_checks(reads, ["bit_errors", "reset_bit_errors"])
     out.append("let rows_selected = 0")
     at = edge_time(last) + SELECT_CHECK
     for row in range(ROWS):
         out.append(f"meas tran sel{row} find v(xm.xcore.sel{row}) at={at:g}n")
         out.append(f"let rows_selected = rows_selected + (sel{row} gt half)")
-    # an aborted transient leaves the figures unmeasured, so print them only for a whole run
-    out += [f"if time[length(time) - 1] ge {stop * 0.999:g}e-9",
-            "  echo \"bit_errors = $&bit_errors\"",
-            "  echo \"reset_bit_errors = $&reset_bit_errors\"",
-            "  echo \"rows_selected = $&rows_selected\"",
-            "end",
-            ".endc", ".end"]
+    out += figures(stop, len(cycles), ["bit_errors", "reset_bit_errors", "rows_selected"])
+    out += [".endc", ".end"]
     print("\n".join(out))
     print(f"{len(cycles)} cycles, {len(reads)} reads, {stop:g} ns", file=sys.stderr)
 

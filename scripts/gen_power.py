@@ -6,9 +6,9 @@ import sys
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchgen import (DATA_BITS, INPUTS, PERIOD, SOLVER, edge_time, held_cells,  # noqa: E402
-                      idle, includes, macro, opposite_to_first_writes, read, read_checks,
-                      sources, transient, word, write)
+from benchgen import (DATA_BITS, INPUTS, PERIOD, SOLVER, edge_time, figures,  # noqa: E402
+                      held_cells, idle, includes, macro, opposite_to_first_writes, read,
+                      read_checks, sources, transient, word, write)
 
 WARM_UP = 4
 MEASURED = 10
@@ -67,7 +67,7 @@ def main():
     out += held_cells(opposite_to_first_writes(cycles))
     out += [".control", "set num_threads=1",
             "save vdd#branch v(vdd) v(vbench) v(q0) v(q1) v(q2) v(q3) " + " ".join(probes)]
-    out += transient(stop, len(cycles))
+    out += transient(stop)
     out += read_checks(reads, ["read_errors"])
 
     # macro supply
@@ -82,12 +82,8 @@ def main():
             f"meas tran pin_energy integ pin_power {window}",
             f"let p_input_pins_uw = pin_energy / {seconds} * 1e6"]
 
-    out += [f"if time[length(time) - 1] ge {stop * 0.999:g}e-9",
-            "  echo \"p_active_uw = $&p_active_uw\"",
-            "  echo \"p_input_pins_uw = $&p_input_pins_uw\"",
-            "  echo \"read_errors = $&read_errors\"",
-            "end",
-            ".endc", ".end"]
+    out += figures(stop, len(cycles), ["p_active_uw", "p_input_pins_uw", "read_errors"])
+    out += [".endc", ".end"]
     print("\n".join(out))
     print(f"{len(cycles)} cycles, {len(reads)} reads, {stop:g} ns", file=sys.stderr)
 

@@ -1,5 +1,7 @@
 # Whole-macro transients stopped on timestep too small
 
-At reltol 1e-3 the function bench stopped within its first few cycles with "Timestep too small", about 1.8 ns after a clock edge as a wordline rose, at nodes of the bench clock buffer or of an input register, whatever the pulse flop. At reltol 1e-4 it ran further but still stopped at 132 ns in the first CI run.
+The function bench stopped with "Timestep too small" 1.6 to 2 ns after a clock edge that opened a row from standby, as its rails recovered and its wordline rose (111.8 to 291.6 ns at tt, 238.4 ns at ss). The node that ngspice named, in the bench clock buffer, was only the first of its list. At the failing step the Newton iterate was NaN at every node that no source sets, and every smaller step failed too, because each retry starts from the last iterate. Neither reltol 1e-4 nor a 1 Tohm shunt on every node cured it, and the shunt changed the circuit and could hide a floating node.
 
-The macro has nearly floating inner nodes (the kit's tie cell, the middle nodes of stacks). The function and power benches now set rshunt = 1e12 (about 1 pA a node, far below the access currents that they measure) and run at reltol 1e-4, which passed the point of the abort. The standby benches, which measure picoamperes, do not use the shunt.
+Two things made the opening hard. The macro's operating point from scratch put all 256 cells at Q = QB, so a row that opened resolved 16 metastable cells at once. A large step across the wordline rise then gave a wild first iterate.
+
+Every macro transient now starts with each cell holding a level (.ic on every Q and QB, released after the operating point), uses KLU and limits the step to 100 ps. The shunt and the reltol override are gone. The function bench ran to its end at tt with no bit error at 20 s of CPU a cycle.
