@@ -7,7 +7,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists logic benches test check function-tt clean
+.PHONY: all netlists logic benches test check function-tt standby-window clean
 all: netlists logic benches
 
 netlists: $(NETLISTS)
@@ -44,3 +44,9 @@ check:
 
 function-tt: all
 	signoff sim signoff/tisane.toml function --corner tt
+
+# the standby window of the first-cut clamps at typical (1.2 V, 27 C), without mismatch:
+# settled cell supply and hold margin from hold_snm, leakage ratio from leakage
+standby-window: all
+	signoff sim signoff/tisane.toml hold_snm leakage --corner tt -j 1 --at vdd=1.2 --at temp=27 \
+	  --samples 0 --out build/signoff/standby-window

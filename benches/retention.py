@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Retention bench: write a checkerboard through the ports, stand by, read it back.
+"""Retention bench: the written checkerboard restarted from its standby operating point,
+one word of every row read back, then every cell compared with the pattern.
 
 Run by signoff once per corner and point, from the project's root.
 """
@@ -12,144 +13,171 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import standby  # noqa: E402
-from benchgen import edge_time, idle, includes, macro, read, read_checks, sources, write  # noqa: E402
-from standby import COLUMNS, ROWS, rail  # noqa: E402
+from benchgen import (DATA_BITS, PERIOD, edge_time, includes, macro, read,  # noqa: E402
+                      read_checks, sources, transient)
+from standby import ROWS, rail  # noqa: E402
 
-WORDS = 64
 CORE = "xm.xcore"
-
-# At reltol 1e-3 both transients stopped with 'timestep too small' (node xbclk.net1) about
-# 1.8 ns after a clock edge, as the wordline rises, so they run at 1e-4.
-TRANSIENT_TOLERANCE = "option reltol=1e-4"
+SELECTS = 4
+ALL_ONES = 0b1111
 
 # the supply returns from standby over this window, well before the first read edge
 RAMP_START = 2.0
 RAMP_END = 4.0
 
+# the cells are compared once the last access pulse has ended
+END_CHECK = 15.0
+
 
 def pattern_word(address, pattern):
-    row, column = divmod(address, 4)
-    return 0b1111 if (row + column + pattern) % 2 else 0b0000
+    row, select = divmod(address, SELECTS)
+    return ALL_ONES if (row + select + pattern) % 2 else 0
 
 
-def holds_one(row, column, pattern, words=WORDS):
-    """The level a cell holds after the write; words left unwritten keep the inverse."""
-    one = (row + column + pattern) % 2 == 1
-    return one if 4 * row + column % 4 < words else not one
+def read_plan(pattern):
+    """(address, expected word) of each read: rows 0 to 7 on selects 0 and 2 in turn,
+    then rows 15 to 8 on selects 1 and 3, so that every word differs from the one before."""
+    order = [(row, (0, 2)[index % 2]) for index, row in enumerate(range(8))]
+    order += [(row, (1, 3)[index % 2]) for index, row in enumerate(range(15, 7, -1))]
+    return [(SELECTS * row + select, pattern_word(SELECTS * row + select, pattern))
+            for row, select in order]
 
 
-def write_circuit(pattern, words):
-    cycles = [idle(rst_n=0)] + [write(address, pattern_word(address, pattern))
-                                for address in range(words)]
-    return includes() + macro() + ["VDD vdd 0 {vdd}"] + sources(cycles), len(cycles)
+def latch_start(plan):
+    """The Q latches start on the inverse of the first word read."""
+    return ~plan[0][1] & ALL_ONES
 
 
-def read_circuit(vdd, vstandby, words):
-    cycles = [read(address) for address in range(words)]
-    if vstandby is None:
-        supply = "VDD vdd 0 {vdd}"
-    else:
-        supply = f"VDD vdd 0 pwl(0 {vstandby} {RAMP_START}n {vstandby} {RAMP_END}n {vdd})"
-    return includes() + macro() + [supply] + sources(cycles), len(cycles)
+def plan_faults(plan, latches):
+    """Reasons why a read sequence could pass with a stuck Q latch or skip a row."""
+    faults = []
+    rows = sorted(address // SELECTS for address, _ in plan)
+    if rows != list(range(ROWS)):
+        faults.append(f"rows read {rows}, not each of the {ROWS} rows once")
+    selects = {address % SELECTS for address, _ in plan}
+    if selects != set(range(SELECTS)):
+        faults.append(f"column selects {sorted(selects)} only")
+    for index, ((_, before), (address, word)) in enumerate(zip(plan, plan[1:]), start=1):
+        if word == before:
+            faults.append(f"read {index} (address {address}) expects the word of the read before")
+    if plan and (latches ^ plan[0][1]) != ALL_ONES:
+        faults.append(f"latches start at {latches:04b}, not the inverse of {plan[0][1]:04b}")
+    return faults
 
 
-def write_pattern(circuit, cycles, relaxed):
-    """The write transient from the standby point of the inverse; returns every node at its end.
-
-    An operating point of the whole macro from scratch needs gmin stepping, and a
-    transient from initial conditions starts the periphery's stacks off their rails,
-    so the transient starts from the relaxed standby point by plain Newton.
-    """
-    stop = edge_time(cycles - 1) + 15.0
-    lines = ["* retention: pattern written through the ports"] + standby.header(klu=False) + circuit
-    lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
-    lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "save v(vbench)",
-              TRANSIENT_TOLERANCE, f"tran 1n {stop:g}n", "wrnodev write.txt", "rusage totiter traniter",
-              ".endc", ".end"]
-    standby.run("write", lines)
-    return standby.read_levels("write.txt")
+def latch_levels(word, level):
+    """Each sense amplifier's SR latch and Q set to the bits of word."""
+    levels = {}
+    for bit in range(DATA_BITS):
+        one = (word >> bit) & 1
+        sense = f"{CORE}.xcolumn.xsense{bit}"
+        levels[f"{sense}.y"] = 0.0 if one else level
+        levels[f"{sense}.x"] = level if one else 0.0
+        levels[f"q{bit}"] = level if one else 0.0
+    return levels
 
 
-def scaled(levels, factor):
-    """The macro's own nodes scaled to the standby supply; bench buffers stay on vbench."""
-    result = dict(levels)
-    for node, value in levels.items():
-        if node.startswith("xm.") or node in ("q0", "q1", "q2", "q3"):
-            result[node] = value * factor
-    return result
+def circuit(plan, supply):
+    return includes() + macro() + [supply] + sources([read(address) for address, _ in plan])
 
 
-def standby_read(circuit, cycles, relaxed, written, pattern, words):
-    """True operating point from the relaxed rails, cell checks, then every word read."""
-    stop = edge_time(cycles - 1) + 20.0
-    lines = ["* retention: standby operating point and read through the ports"] + standby.header(klu=False) + circuit
+def read_deck(lines_of_circuit, relaxed, plan, latches, written, stop):
+    rails = [rail(CORE, kind, row) for row in range(ROWS) for kind in ("vpwr", "vgnd")]
+    outputs = [f"q{bit}" for bit in range(DATA_BITS)]
+
+    lines = ["* retention: standby operating point of the pattern, then one read a row"]
+    lines += standby.header(klu=True) + lines_of_circuit
     lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
     lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
     lines += standby.hold_checks(CORE, written)
     lines += ["let op_weak_cells = weak_cells", "let op_cell_supply = cell_supply",
               "print op_weak_cells op_cell_supply"]
-    rails = [rail(CORE, kind, row) for row in range(ROWS) for kind in ("vpwr", "vgnd")]
     for index, node in enumerate(rails):
         lines += [f"let op_rail{index} = v({node})", f"print op_rail{index}"]
+    for bit, node in enumerate(outputs):
+        lines += [f"let op_q{bit} = v({node})", f"print op_q{bit}"]
 
-    # the transient solves its own operating point, so its first point is held against the op
-    lines += ["save v(vbench) v(q0) v(q1) v(q2) v(q3) " + " ".join(f"v({node})" for node in rails),
-              TRANSIENT_TOLERANCE, f"tran 1n {stop:g}n"]
+    # the transient solves its own operating point, so its first point is checked again
+    lines += ["save v(vbench) " + " ".join(f"v({node})" for node in outputs),
+              "save " + " ".join(f"v({node})" for node in standby.storage_nodes(CORE))]
+    lines += transient(stop)
+    lines += standby.hold_checks(CORE, written, "[0]")
+    lines += ["let start_weak_cells = weak_cells", "print start_weak_cells"]
     for index, node in enumerate(rails):
         lines += [f"let start_rail{index} = v({node})[0]", f"print start_rail{index}"]
-    reads = [(index, pattern_word(address, pattern), ["bit_errors"])
-             for index, address in enumerate(range(words))]
-    lines += read_checks(reads, ["bit_errors"])
-    lines += ["print bit_errors", "rusage totiter traniter", ".endc", ".end"]
-    found = standby.figures(standby.run("standby", lines))
+    for bit, node in enumerate(outputs):
+        lines += [f"let start_q{bit} = v({node})[0]", f"print start_q{bit}"]
 
-    names = (["op_weak_cells", "op_cell_supply", "bit_errors"]
-             + [f"{kind}_rail{index}" for index in range(len(rails)) for kind in ("op", "start")])
-    missing = [name for name in names if name not in found]
-    if missing:
-        sys.exit(f"standby: {', '.join(missing[:4])} not measured")
-    if found["op_weak_cells"]:
-        sys.exit(f"standby: {found['op_weak_cells']:g} cells below half their cell supply "
-                 "or of the wrong sign")
-    moved = max(abs(found[f"op_rail{index}"] - found[f"start_rail{index}"])
-                for index in range(len(rails)))
-    if moved > 1e-3:
-        sys.exit(f"standby: the read transient started {1e3 * moved:.1f} mV away from the operating point")
-    return found
+    # wrong bits read, then every cell against the pattern at the end
+    reads = [(index, word, ["read_errors"]) for index, (_, word) in enumerate(plan)]
+    lines += read_checks(reads, ["read_errors"])
+    lines += ["let final_point = length(v(vbench)) - 1"]
+    lines += standby.hold_checks(CORE, written, "[final_point]")
+    lines += ["let end_weak_cells = weak_cells", "let bit_errors = read_errors + end_weak_cells",
+              "print read_errors end_weak_cells bit_errors",
+              "rusage totiter traniter", ".endc", ".end"]
+
+    names = (["op_weak_cells", "op_cell_supply", "start_weak_cells", "read_errors",
+              "end_weak_cells", "bit_errors"]
+             + [f"{kind}_rail{index}" for index in range(len(rails)) for kind in ("op", "start")]
+             + [f"{kind}_q{bit}" for bit in range(DATA_BITS) for kind in ("op", "start")])
+    return lines, names
 
 
 def main():
     os.chdir(os.environ.get("SIGNOFF_DIR", os.getcwd()))
     pattern = int(float(os.environ.get("SIGNOFF_PATTERN", "0")))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    standby_level = os.environ.get("SIGNOFF_VSTANDBY")
-    vstandby = float(standby_level) if standby_level not in (None, "") else None
-    words = WORDS
+    given = os.environ.get("SIGNOFF_VSTANDBY")
+    vstandby = float(given) if given not in (None, "") else None
+    level = vdd if vstandby is None else vstandby
+
+    plan = read_plan(pattern)
+    latches = latch_start(plan)
+    faults = plan_faults(plan, latches)
+    if faults:
+        sys.exit("retention: " + "; ".join(faults))
 
     def written(row, column):
-        return holds_one(row, column, pattern, words)
+        return (row + column + pattern) % 2 == 1
 
-    def inverse(row, column):
-        return (row + column + pattern) % 2 == 0
+    # standby point of the pattern on the standby supply
+    held = circuit(plan, f"VDD vdd 0 {level:g}")
+    start = standby.cell_levels(CORE, written, level, 0.0)
+    start.update(latch_levels(latches, level))
+    settled = standby.settle("settle", held, standby.rail_ties(CORE, "vdd", "0"), start)
+    relaxed = standby.relax("relax", held, standby.rail_ties(CORE, "vdd", "0"), settled)
 
-    # write from the inverse, so that every written cell flips
-    circuit, write_cycles = write_circuit(pattern, words)
-    start = standby.cell_levels(CORE, inverse, vdd, 0.0)
-    settled = standby.settle("settle", circuit, standby.rail_ties(CORE, "vdd", "0"), start)
-    before = standby.relax("relax_write", circuit, standby.rail_ties(CORE, "vdd", "0"), settled)
-    levels = write_pattern(circuit, write_cycles, before)
+    # reads on the full supply
+    if vstandby is None:
+        supply = "VDD vdd 0 {vdd}"
+    else:
+        supply = f"VDD vdd 0 pwl(0 {vstandby:g} {RAMP_START:g}n {vstandby:g} {RAMP_END:g}n {{vdd}})"
+    stop = edge_time(len(plan) - 1) + END_CHECK
+    lines, names = read_deck(circuit(plan, supply), relaxed, plan, latches, written, stop)
+    before = standby.child_cpu_seconds()
+    found = standby.measure("retention", lines, names)
+    cpu = standby.child_cpu_seconds() - before
 
-    # standby point of the written cells, at the standby supply
-    circuit, read_cycles = read_circuit(vdd, vstandby, words)
-    if vstandby is not None:
-        levels = scaled(levels, vstandby / vdd)
-    relaxed = standby.relax("relax", circuit, standby.rail_ties(CORE, "vdd", "0"), levels)
-    found = standby_read(circuit, read_cycles, relaxed, written, pattern, words)
+    weak = found["op_weak_cells"] + found["start_weak_cells"]
+    if weak:
+        sys.exit(f"retention: {weak:g} cells below half their cell supply or of the wrong sign "
+                 "at the operating point")
+    moved = max(abs(found[f"op_rail{index}"] - found[f"start_rail{index}"])
+                for index in range(2 * ROWS))
+    if moved > 1e-3:
+        sys.exit(f"retention: the reads started {1e3 * moved:.1f} mV away from the operating point")
+    first = plan[0][1]
+    held_word = [bit for bit in range(DATA_BITS) for kind in ("op", "start")
+                 if (found[f"{kind}_q{bit}"] > level / 2) == bool((first >> bit) & 1)]
+    if held_word:
+        sys.exit(f"retention: Q{', Q'.join(map(str, sorted(set(held_word))))} already held "
+                 "the first word read")
 
-    cpu = standby.child_cpu_seconds()
-    print(f"standby_cell_supply_v = {found['op_cell_supply']:.4f}")
-    print(f"cpu_s_per_cycle = {cpu / (write_cycles + read_cycles):.2f}")
+    # CPU of the read deck (its operating point and transient) over the 50 MHz cycles that it spans
     print(f"bit_errors = {found['bit_errors']:g}")
+    print(f"standby_cell_supply_v = {found['op_cell_supply']:.4f}")
+    print(f"cpu_s_per_cycle = {cpu / (stop / PERIOD):.2f}")
 
 
 if __name__ == "__main__":

@@ -42,7 +42,7 @@ FAILURES = re.compile(r"^\s*Error|simulation\(s\) aborted|Transient op started|"
 def header(klu=True):
     """Models, temperature and parameters from signoff, then the leaf cells.
 
-    Macro transients leave KLU out, because it stalled them."""
+    Every macro deck runs with KLU unless klu is False."""
     lines = [f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     return lines + [".option klu"] * klu

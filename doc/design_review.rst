@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reading and hand calculation, against the specification, the architecture and the locked limits. A second review of the plan added three cases (C1 to C3). Each finding below gives the failing case, its severity, the fix and the test or run that covers it. Where a run is named, its figures are in the README's table of results. The function bench, which covers R4 to R6 and C1, does not reach its measurements yet, because its whole-macro transient stops on "timestep too small", so those cases are built into the bench but not yet shown by a figure.
+The plan was reviewed before design work began, by reading and hand calculation, against the specification, the architecture and the locked limits. A second review of the plan added three cases (C1 to C3). Each finding below gives the failing case, its severity, the fix and the test or run that covers it. Where a run is named, its figures are in the README's table of results. The review of the first cut added R12 to R23. R12, R13, R14, R15 and R17 are repaired here; the others (R16 and R18 to R23) belong to the corner and layout stage and are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work began, by reading and hand calculation,
      - DL and DLB were never precharged, so a read of 1111 after 0000 started with DL near 0 V, an offset of about 0.4 V toward the old data.
      - serious
      - colmux precharges and equalises DL and DLB on PREB.
-     - function and retention (reads alternate data in address order)
+     - function (reads of opposite data back to back) and retention (every expected word differs from the one before)
    * - R6
      - WEN rising with ACC pulled the old column with old data before AQ and DQ settled.
      - serious
@@ -82,3 +82,28 @@ The plan was reviewed before design work began, by reading and hand calculation,
      - serious
      - The array's VDD current (wordline drivers with the SELB inverter and the hold-back delay) is counted in both the warm and the baseline figures of the leakage ratio.
      - leakage
+   * - R12
+     - Function bench at tt. The macro's operating point from scratch put all 256 cells at Q = QB, and the transient stopped with a NaN iterate at every node 1.6 to 2 ns after the edge that opened a row from standby. A 1 Tohm shunt on every node only moved the stop, and it changed the circuit.
+     - serious
+     - Every macro transient starts with each cell holding a level (.ic on every Q and QB through the operating point), uses KLU and limits the step to 100 ps. No deck carries a node shunt.
+     - function_tt and function, which now run to their end
+   * - R13
+     - Retention reads in address order with the checkerboard. At addresses 4 and 8 to 60 the expected word equals the one before, so a read that leaves Q unchanged counted as right.
+     - serious
+     - The reads take the rows in turn and serpentine through the column selects (rows 0 to 7 on selects 0 and 2, rows 15 to 8 on selects 1 and 3), so every expected word differs from the one before, and the Q latches start opposite to the first word. The bench refuses to run a sequence that breaks either rule.
+     - tests/test_retention_sequence.py, retention
+   * - R14
+     - Nothing looked at the cells after a row woke. A row's first access from its standby rails half-selects the 12 cells of its other words, and a flip there was read only if its own word came later.
+     - serious
+     - At the end of the run retention compares every cell's storage nodes with the pattern (wrong sign, or abs(Q - QB) below half of the row's VPWR - VGND) and adds the cells that fail to the bits read wrong.
+     - retention (bit_errors)
+   * - R15
+     - CI stopped each retention run after 2 minutes, so retention never produced a figure.
+     - serious
+     - Retention starts from the standby operating point of the written pattern, solved with every cell started at its written level, and reads one word of each row: 16 reads, about 16 cycles. It runs whole in CI at every corner, both supply ends and both patterns, and the two 0.95 V stretch runs.
+     - retention in the CI run, whose wall time is in the README
+   * - R17
+     - Power bench at tt, 1.2 V. The read returned a word that was never written, so Q never toggled, and the bench drivers' charge of the input pins was left out unsaid.
+     - serious
+     - Write and read alternate between two rows with opposite data, every read returns a word written earlier with data opposite to the read before, and the power that the drivers spend on the input pins is printed beside the macro's.
+     - power (read_errors, p_active_uw, p_input_pins_uw)

@@ -202,8 +202,9 @@ def opposite_to_first_writes(cycles):
 
 
 # A row that opens from standby gave a NaN iterate on a large step and no smaller
-# step recovered, so macro transients use KLU and a 100 ps limit.
-MAX_STEP = 0.1
+# step recovered, so macro transients use KLU and a step limit. 100 ps still stopped
+# the function bench at sf and fs and retention at 0.95 V; 50 ps carried them through.
+MAX_STEP = 0.05
 SOLVER = ".option klu"
 
 

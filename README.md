@@ -15,30 +15,13 @@ tisane-sram is a 256-bit retention SRAM macro for IHP SG13G2, organised as 64 wo
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI run 1" is the first run of `.ci/run` on a clean clone on 2026-12-25, stopped after the figures named here were written because its function runs had aborted. "CI run 2" is the second run, with the function bench as committed. Nothing has been extracted yet, and no model exists.
+Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI" is the run of `.ci/run` on a clean clone of commit @@COMMIT on @@DATE, on 8 cores; its report is build/signoff/tisane/report.json. Nothing has been extracted yet, and no model exists.
 
-| row | limit | result | run |
-|---|---|---|---|
-| function_tt, bits in error at tt | 0 | not measured: the transient stops on "timestep too small" at 231.6 ns | CI run 2 |
-| function, bits in error at every corner | 0 | 0 at ff (with 0 reset errors and 0 rows left selected); not measured at tt and ss (the transient stops at 231.6 and 238.4 ns); fs and sf had not finished when this was written | CI run 2 |
-| parked_rows_selected (project row) | 0 | not measured, as function_tt | CI run 2 |
-| reset_during_write (project row) | 0 | not measured, as function_tt | CI run 2 |
-| leakage ratio, baseline over warm | 3 or more | 4.24 tt, 4.59 ss, 5.41 ff, 3.09 sf, 6.13 fs | CI run 1 |
-| leakage_10x (stretch, tt) | 10 | 4.24, not met | CI run 1 |
-| standby_op, rail difference of two operating points | 10 mV | 0.026 mV at most (ss, 1.08 V) | CI run 1 |
-| standby_cells_held (project row) | 0 | 0 at every corner and supply | CI run 1 |
-| hold SNM, mean - 4 sigma, 30 samples, 1.08 V | 40 mV | 77.2 mV (ss, -40 C; mean 133.6, sigma 14.1); 150 to 225 mV elsewhere | CI run 1 |
-| read SNM, mean - 4 sigma, 30 samples, 1.32 V | 30 mV | 106.3 mV (ff, 125 C; mean 170.6, sigma 16.1); 129 to 150 mV elsewhere | CI run 1 |
-| access, clock to Q from a standby row, 1.08 V | 8 ns | 4.22 ns ss, 3.20 tt, 3.34 fs, 3.09 sf, 2.50 ff | CI run 1 |
-| active power, 50 MHz, tt, 1.2 V | 120 uW | 88.6 uW from VDD with 0 read errors, and 4.3 uW more spent by the bench drivers on the input pins | signoff sim at tt |
-| senseamp_offset_sigma (project row) | 25 mV | 12.3 mV (tt, 30 samples) | CI run 1 |
-| retention, bits in error | 0 | not measured: CI stops each run after 2 minutes | CI run 2 |
-| retention_0v95 (stretch) | 0 | not measured, as retention | CI run 2 |
-| model_access, logic_bench, logic_reset, flow_* | | not built | |
+@@TABLE
 
-The standby window at tt (1.2 V, 27 C) is a settled cell supply of 761 mV, a leakage ratio of 4.24 (array 1.19 nA warm against 5.04 nA with the clamps shorted) and a hold margin of 330 mV without mismatch (leakage and hold_snm runs with `signoff sim` at tt). The narrowest corners are sf for the ratio (3.09) and ss at -40 C for the cell supply (368 mV).
+The standby window of the first-cut clamps at tt (1.2 V, 27 C), without mismatch, from `make standby-window` (hold_snm and leakage with `signoff sim` at tt): a settled cell supply of 761 mV (VPWR - VGND of the worst row), a leakage ratio of 4.24 (array 1.19 nA warm against 5.04 nA with the clamps shorted; periphery 14.9 nA, macro 16.1 nA) and a hold margin of 330 mV. @@WINDOW
 
-Missed budget lines of the architecture, which are not locked limits: the settled cell supply is 368 mV at ss and 443 mV at fs against 0.45 V; the VGND rise with a row reading at 1.32 V is 0.27 to 0.38 V against 50 mV (the foot switch is sized for its standby off current, and the read SNM holds); the wordline hold-back is about 1.35 ns at ss against 1.0 ns; ACC comes 1.09 ns after CLK at ss against 0.8 ns. Both rails are within 10 mV of their supplies at wordline rise at every corner (access bench, CI run 1: within 3 mV).
+Missed budget lines of the architecture, which are not locked limits (from an earlier CI run of the same circuits, before the macro benches changed): the settled cell supply is 368 mV at ss and 443 mV at fs against 0.45 V; the VGND rise with a row reading at 1.32 V is 0.27 to 0.38 V against 50 mV (the foot switch is sized for its standby off current, and the read SNM holds); the wordline hold-back is about 1.35 ns at ss against 1.0 ns; ACC comes 1.09 ns after CLK at ss against 0.8 ns.
 
 ## Ports
 
@@ -103,8 +86,8 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 
 | bench | kind | what it does |
 |---|---|---|
-| function | deck (typed out by scripts/gen_function.py) | 41 cycles: writes in every row and column select with 0000, 1111, 0101 and 1010, back to back with opposite data, RST_N asserted in the data phase of a write to word 3, reads in address order, then CLK parked high and the rows still selected counted |
-| retention | command, benches/retention.py | writes the checkerboard or its inverse through the ports, finds the standby operating point of the written cells (at vstandby when given), reads all 64 words |
+| function | deck (typed out by scripts/gen_function.py) | 41 cycles: writes in every row and column select with 0000, 1111, 0101 and 1010, back to back with opposite data, RST_N asserted in the data phase of a write to word 3, reads in address order (the reset row counts the reads of row 0), then CLK parked high and the rows still selected counted |
+| retention | command, benches/retention.py | the standby operating point of the written checkerboard or its inverse, solved with every cell started at its written level (at vstandby when given, then the supply ramps to vdd), one read of each row (rows 0 to 7 on selects 0 and 2, rows 15 to 8 on selects 1 and 3, so every expected word differs from the one before, with the Q latches started opposite to the first), then every cell's storage nodes compared with the pattern |
 | standby_op | command, benches/standby_op.py | two operating points of the written checkerboard, rails started high and low |
 | leakage | command, benches/leakage.py | array current I(VDDA) + I(VDDB) + I(VDDW) warm and with every row's clamps shorted, periphery and total, from a transient that starts at the operating point |
 | hold_snm, read_snm | decks with tisane.snm_post | butterfly of one cell by forcing each storage node, on the settled rails held by bench sources (hold) or with the row open and the bitlines precharged (read) |
@@ -112,7 +95,9 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 | power | deck (typed out by scripts/gen_power.py) | a write of one row and a read of the other in turn, with 1111 in one row and 0000 in the other so that Q toggles on every read, then the VDD power, the drivers' power on the input pins over 10 cycles and the reads in error |
 | senseamp_offset | deck | offset of the sense amplifier by bisection on the DL/DLB split |
 
-The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain. The function bench runs at reltol 1e-4 with a 1 Tohm shunt on every node, because whole-macro transients stopped on "timestep too small" at reltol 1e-3. The function transient still stops at tt and ss (see the table of results). The power bench starts every cell at a full level and runs with KLU and a 100 ps maximum step at reltol 1e-3, with no shunt. Its input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin. The integral of v(pin) * i(pin) is not used, because it nets out the charge that the pin capacitance returns to ground through the driver.
+The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain.
+
+The macro transients (function, retention, power) start with every cell holding a level (an .ic on each Q and QB, released after the operating point; retention takes its levels from the standby operating point), use KLU, run at reltol 1e-3 with gear integration, and limit the time step to 50 ps. No deck carries a node shunt. A row that opens from standby gave a Newton iterate that was NaN at every node on a large step, and no smaller step recovered; doc/notes/timestep-too-small.md has the cause and the attempts. A macro bench prints its figures only when its transient reached its end, and each prints cpu_s_per_cycle. The power bench's input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin. The integral of v(pin) * i(pin) is not used, because it nets out the charge that the pin capacitance returns to ground through the driver.
 
 The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files.
 
