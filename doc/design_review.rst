@@ -55,7 +55,7 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - R9
      - 22 retention runs of about 130 cycles took about 50 minutes of CI on 8 cores.
      - serious
-     - Decks save only what they measure and let the circuit's edges set the time step. The CPU time per cycle and CI's wall time are in the README.
+     - Retention reads one word of each row from the standby operating point of the written pattern (R15), decks save only what they measure, and the macro transients run first in CI. Every macro bench prints its CPU time per cycle; that figure and CI's wall time are in the README.
      - README, from the CI run
    * - R10
      - The first read of a standby row at 1.32 V met VGND still 66 mV up.
@@ -85,8 +85,8 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - R12
      - Function bench at tt. The macro's operating point from scratch put all 256 cells at Q = QB, and the transient stopped with a NaN iterate at every node 1.6 to 2 ns after the edge that opened a row from standby. A 1 Tohm shunt on every node only moved the stop, and it changed the circuit.
      - serious
-     - Every macro transient starts with each cell holding a level (.ic on every Q and QB through the operating point), uses KLU and limits the step to 100 ps. No deck carries a node shunt.
-     - function_tt and function, which now run to their end
+     - Every macro transient starts with each cell holding a level (.ic on every Q and QB through the operating point), uses KLU and limits the step to 50 ps; 100 ps still let the function bench stop at sf and fs and retention at 0.95 V. No deck carries a node shunt.
+     - function_tt and function: all five function runs, the 22 retention runs and the power run went to their end in CI
    * - R13
      - Retention reads in address order with the checkerboard. At addresses 4 and 8 to 60 the expected word equals the one before, so a read that leaves Q unchanged counted as right.
      - serious

@@ -15,13 +15,32 @@ tisane-sram is a 256-bit retention SRAM macro for IHP SG13G2, organised as 64 wo
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI" is the run of `.ci/run` on a clean clone of commit @@COMMIT on @@DATE, on 8 cores; its report is build/signoff/tisane/report.json. Nothing has been extracted yet, and no model exists.
+Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI" is the run of `.ci/run` on a clean clone of commit 5c89337 on 2026-12-25, on 8 cores; each figure is in its report (build/signoff/tisane/report.json) or printed by its bench in the run's folders under build/signoff/tisane/spec. That run ended SIGNOFF FAIL only because five rows of signoff/pending, for function, retention and the function bench's project rows, had nothing failing under them; they were then removed. Nothing has been extracted yet, and no model exists.
 
-@@TABLE
+| row | limit | result | run |
+|---|---|---|---|
+| function_tt, bits in error at tt | 0 | 0 | CI |
+| function, bits in error at every corner | 0 | 0 at tt, ss, ff, sf and fs | CI |
+| parked_rows_selected (project row), rows selected with CLK parked high | 0 | 0 at every corner | CI |
+| reset_during_write (project row), bits in error in row 0 after a reset during a write | 0 | 0 at every corner | CI |
+| retention, bits in error, 1.08 and 1.32 V, both patterns | 0 | 0 in all 20 runs | CI |
+| retention_0v95 (stretch, tt), standby supply 0.95 V, both patterns | 0 | 0 in both runs | CI |
+| standby_op, rail difference of two operating points | 10 mV | 0.026 mV at most (ss, 1.08 V) | CI |
+| standby_cells_held (project row) | 0 | 0 at every corner and supply | CI |
+| leakage ratio, array with clamps shorted over warm | 3 or more | 4.24 tt, 4.59 ss, 5.41 ff, 3.09 sf, 6.13 fs | CI |
+| leakage_10x (stretch, tt) | 10 | 4.24, not met | CI |
+| hold SNM, mean - 4 sigma, 30 samples, 1.08 V, ss -40 C and ff 125 C | 40 mV | 77.2 mV (the lowest mean, 133.6 mV at ss -40 C, less 4 times the highest sigma, 14.1 mV) | CI |
+| read SNM, mean - 4 sigma, 30 samples, 1.32 V, ss -40 C and ff 125 C | 30 mV | 53.4 mV (the lowest mean, 170.6 mV at ff 125 C, less 4 times the highest sigma, 29.3 mV at ss -40 C) | CI |
+| access, clock to Q from a standby row, 1.08 V | 8 ns | 4.22 ns ss, 3.20 tt, 3.34 fs, 3.09 sf, 2.50 ff | CI |
+| active power, 50 MHz, tt, 1.2 V | 120 uW | 88.1 uW from VDD with 0 read errors; the bench drivers spend 4.24 uW more on the input pins | CI |
+| senseamp_offset_sigma (project row) | 25 mV | 12.3 mV (tt, 30 samples) | CI |
+| model_access, logic_bench, logic_reset, flow_* | | not built | |
 
-The standby window of the first-cut clamps at tt (1.2 V, 27 C), without mismatch, from `make standby-window` (hold_snm and leakage with `signoff sim` at tt): a settled cell supply of 761 mV (VPWR - VGND of the worst row), a leakage ratio of 4.24 (array 1.19 nA warm against 5.04 nA with the clamps shorted; periphery 14.9 nA, macro 16.1 nA) and a hold margin of 330 mV. @@WINDOW
+The settled cell supply (VPWR - VGND of the worst row, at the standby operating point) printed by the retention runs is 668 mV at tt, 368 mV at ss, 553 mV at ff, 522 mV at sf and 443 mV at fs at 1.08 V, and 563 mV at tt with the 0.95 V standby supply. Both rails are within 3.2 mV of their supplies at wordline rise at every corner (access, 1.08 V).
 
-Missed budget lines of the architecture, which are not locked limits (from an earlier CI run of the same circuits, before the macro benches changed): the settled cell supply is 368 mV at ss and 443 mV at fs against 0.45 V; the VGND rise with a row reading at 1.32 V is 0.27 to 0.38 V against 50 mV (the foot switch is sized for its standby off current, and the read SNM holds); the wordline hold-back is about 1.35 ns at ss against 1.0 ns; ACC comes 1.09 ns after CLK at ss against 0.8 ns.
+The standby window of the first-cut clamps at tt (1.2 V, 27 C), without mismatch, from `make standby-window` (hold_snm and leakage with `signoff sim` at tt): a settled cell supply of 761 mV (VPWR - VGND of the worst row), a leakage ratio of 4.24 (array 1.19 nA warm against 5.04 nA with the clamps shorted; periphery 14.9 nA, macro 16.1 nA) and a hold margin of 330 mV.
+
+Missed budget lines of the architecture, which are not locked limits: the settled cell supply is 368 mV at ss and 443 mV at fs against 0.45 V (CI). The VGND rise with a row reading at 1.32 V (budget 50 mV), the wordline hold-back (1.0 ns) and ACC after CLK (0.8 ns) are budget lines that no bench prints yet; earlier hand runs put all three over budget at their worst corner, and the corner stage gives them benches.
 
 ## Ports
 
@@ -78,6 +97,10 @@ The tests, which run the unit tests and the whole sign-off:
 
     make check
 
+The standby window at typical, without mismatch (hold_snm and leakage at tt, 1.2 V, 27 C):
+
+    make standby-window
+
 `.ci/run` installs what CI needs, runs `make` and `make check`, and prints signoff/pending.
 
 ## Verification
@@ -103,11 +126,9 @@ The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the b
 
 ## CPU time
 
-A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads) costs 15 to 20 s of CPU at reltol 1e-3 and 26 to 40 s at reltol 1e-4, at about 20 ms a Newton iteration and 6 iterations a time point, measured on this machine with other simulations running (function deck at tt, 3 to 8 cycles, and retention write runs). A retention run of about 130 cycles therefore needs 35 to 80 CPU minutes, and the 22 runs of its rows 13 to 30 CPU hours, which CI cannot give. CI stops each retention run after 2 minutes, so both retention rows stay open, and no whole retention run has been recorded yet. Shortened retention runs of 4 words written and read at tt passed with no bit error at 1.2 V and with a standby supply of 0.95 V.
+A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads) cost 33 to 37 s of CPU in the function runs, 33 to 40 s in the retention runs and 34 s in the power run, as printed by cpu_s_per_cycle in CI, where up to eight simulations shared the 8 cores. About 27 ms of it goes to each Newton iteration (mostly device evaluation) and a cycle takes about 1,300 iterations, because the 50 ps step limit holds in the quiet part of each cycle too. A single function run at tt with a 100 ps limit took 20 s a cycle, but that limit let three of the 27 macro runs stop (doc/notes/timestep-too-small.md).
 
-The power bench (15 cycles) took 20.0 s of CPU a cycle at tt as printed by cpu_s_per_cycle, and 5.1 minutes of wall time on one core.
-
-No whole CI run has finished yet. CI run 1 was stopped after about 25 minutes on 8 cores, when every bench but function (aborted at tt) and retention (stopped at 2 minutes) had written its figures. CI run 2 had run 32 minutes on 8 cores when this was written, with the function runs at fs and sf still going at about 40 s of CPU a cycle. CI's wall time therefore lies above 32 minutes and is set by the function runs, which are allowed 60 minutes each.
+CI took @@WALL of wall time on 8 cores (`ci wall time` in its log). The five function runs (about 25 minutes each) and the 22 retention runs (about 10 minutes each) take most of it; the first CI run, with the power bench queued last, took 3,521 s (58.7 minutes).
 
 ## Open items
 

@@ -14,4 +14,4 @@ With a 100 ps limit the function bench ran to its end at tt with no bit error, a
 | function, fs | stopped at 613.34 ns | to the end, 0 bit errors, 856 s | to the end, 0 bit errors, 1,160 s |
 | retention, tt, 0.95 V | stopped at 233.18 ns | stopped at 113.33 ns | to the end, 0 bit errors, 423 s |
 
-Trapezoidal integration is not a cure. The macro transients now limit the step to 50 ps, at about a quarter more CPU a cycle than 100 ps. Nothing yet shows that 50 ps holds at every corner, supply and pattern; the CI run tells, and a run that stops is reported as not measured.
+Trapezoidal integration is not a cure. The macro transients now limit the step to 50 ps. In the CI run of commit 5c89337 all 27 macro runs (function at five corners, retention in 22 runs, power) went to their end with no bit error, at 33 to 40 s of CPU a cycle with eight runs sharing the machine, against 20 s for a single 100 ps run. The limit binds in the quiet part of each cycle too; a limit only where a row opens would cost less, and a run that stops is still reported as not measured.
