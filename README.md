@@ -15,7 +15,7 @@ tisane-sram is a 256-bit retention SRAM macro for IHP SG13G2, organised as 64 wo
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI" is the run of `.ci/run` on a clean clone of commit 5c89337 on 2026-12-25, on 8 cores; each figure is in its report (build/signoff/tisane/report.json) or printed by its bench in the run's folders under build/signoff/tisane/spec. That run ended SIGNOFF FAIL only because five rows of signoff/pending, for function, retention and the function bench's project rows, had nothing failing under them; they were then removed. Nothing has been extracted yet, and no model exists.
+Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI" is the run of `.ci/run` on a clean clone of commit 5c89337 on 2026-12-25, on 8 cores; each figure is in its report (build/signoff/tisane/report.json) or printed by its bench in the run's folders under build/signoff/tisane/spec. That run ended SIGNOFF FAIL only because five rows of signoff/pending, for function, retention and the function bench's project rows, had nothing failing under them; they were then removed. The CI run of edaef12 on 2026-12-25, with those rows removed, gave the same figures and ended SIGNOFF OPEN, with only the rows of signoff/pending failing. Nothing has been extracted yet, and no model exists.
 
 | row | limit | result | run |
 |---|---|---|---|
@@ -126,9 +126,9 @@ The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the b
 
 ## CPU time
 
-A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads) cost 33 to 37 s of CPU in the function runs, 33 to 40 s in the retention runs and 34 s in the power run, as printed by cpu_s_per_cycle in CI, where up to eight simulations shared the 8 cores. About 27 ms of it goes to each Newton iteration (mostly device evaluation) and a cycle takes about 1,300 iterations, because the 50 ps step limit holds in the quiet part of each cycle too. A single function run at tt with a 100 ps limit took 20 s a cycle, but that limit let three of the 27 macro runs stop (doc/notes/timestep-too-small.md).
+A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads) cost 25.1 to 26.9 s of CPU in the function runs, 25.8 to 29.2 s in the retention runs and 26.7 s in the power run, as printed by cpu_s_per_cycle in the CI run of edaef12, where up to eight simulations shared the 8 cores (33 to 40 s in the CI run of 5c89337). About 20 to 27 ms of it goes to each Newton iteration (mostly device evaluation) and a cycle takes about 1,300 iterations, because the 50 ps step limit holds in the quiet part of each cycle too. A single function run at tt with a 100 ps limit took 20 s a cycle, but that limit let three of the 27 macro runs stop (doc/notes/timestep-too-small.md).
 
-CI took @@WALL of wall time on 8 cores (`ci wall time` in its log). The five function runs (about 25 minutes each) and the 22 retention runs (about 10 minutes each) take most of it; the first CI run, with the power bench queued last, took 3,521 s (58.7 minutes).
+CI took 2,583 s (43.1 minutes) of wall time on 8 cores in the CI run of edaef12 on 2026-12-25 (`ci wall time` in its log). The five function runs and the 22 retention runs take most of it; the CI run of 5c89337, with the power bench queued last, took 3,521 s (58.7 minutes).
 
 ## Open items
 
