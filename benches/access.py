@@ -12,10 +12,9 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import standby  # noqa: E402
-from benchgen import DATA_BITS, edge_time, includes, macro, read, sources, word  # noqa: E402
+from benchgen import CORE, DATA_BITS, edge_time, includes, macro, read, sources, word  # noqa: E402
 from standby import rail  # noqa: E402
 
-CORE = "xm.xcore"
 ROW = 5
 SELECT = 2
 
@@ -32,15 +31,9 @@ def expected():
     return [standby.checkerboard(ROW, 4 * bit + SELECT) for bit in range(DATA_BITS)]
 
 
-def latch_levels(vdd):
-    """Each sense amplifier's SR latch and Q on the opposite of the bit it will read."""
-    levels = {}
-    for bit, one in enumerate(expected()):
-        sense = f"{CORE}.xcolumn.xsense{bit}"
-        levels[f"{sense}.y"] = vdd if one else 0.0
-        levels[f"{sense}.x"] = 0.0 if one else vdd
-        levels[f"q{bit}"] = 0.0 if one else vdd
-    return levels
+def latch_start():
+    """The Q latches start on the opposite of every bit that the read returns."""
+    return sum((not one) << bit for bit, one in enumerate(expected()))
 
 
 def read_deck(circuit, relaxed):
@@ -94,17 +87,14 @@ def main():
 
     # standby point: periphery settled on tied rails, ties opened, then a true op
     start = standby.cell_levels(CORE, standby.checkerboard, vdd, 0.0)
-    start.update(latch_levels(vdd))
+    start.update(standby.latch_levels(CORE, latch_start(), vdd))
     settled = standby.settle("settle", circuit, standby.rail_ties(CORE, "vdd", "0"), start)
     relaxed = standby.relax("relax", circuit, standby.rail_ties(CORE, "vdd", "0"), settled)
-    found = standby.figures(standby.run("access", read_deck(circuit, relaxed)))
 
     names = ["op_weak_cells", "op_cell_supply", "op_vpwr", "op_vgnd", "start_weak_cells",
              "start_vpwr", "start_vgnd", "t_access_ns", "vpwr_at_wl_mv", "vgnd_at_wl_mv"]
     names += [f"op_q{bit}" for bit in range(DATA_BITS)]
-    missing = [name for name in names if name not in found]
-    if missing:
-        sys.exit(f"access: {', '.join(missing)} not measured")
+    found = standby.measure("access", read_deck(circuit, relaxed), names)
     weak = found["op_weak_cells"] + found["start_weak_cells"]
     if weak:
         sys.exit(f"access: {weak:g} cells below half their cell supply or of the wrong sign")

@@ -13,11 +13,10 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import standby  # noqa: E402
-from benchgen import (DATA_BITS, PERIOD, edge_time, includes, macro, read,  # noqa: E402
+from benchgen import (CORE, DATA_BITS, PERIOD, edge_time, includes, macro, read,  # noqa: E402
                       read_checks, sources, transient)
 from standby import ROWS, rail  # noqa: E402
 
-CORE = "xm.xcore"
 SELECTS = 4
 ALL_ONES = 0b1111
 
@@ -63,18 +62,6 @@ def plan_faults(plan, latches):
     if plan and (latches ^ plan[0][1]) != ALL_ONES:
         faults.append(f"latches start at {latches:04b}, not the inverse of {plan[0][1]:04b}")
     return faults
-
-
-def latch_levels(word, level):
-    """Each sense amplifier's SR latch and Q set to the bits of word."""
-    levels = {}
-    for bit in range(DATA_BITS):
-        one = (word >> bit) & 1
-        sense = f"{CORE}.xcolumn.xsense{bit}"
-        levels[f"{sense}.y"] = 0.0 if one else level
-        levels[f"{sense}.x"] = level if one else 0.0
-        levels[f"q{bit}"] = level if one else 0.0
-    return levels
 
 
 def circuit(plan, supply):
@@ -144,7 +131,7 @@ def main():
     # standby point of the pattern on the standby supply
     held = circuit(plan, f"VDD vdd 0 {level:g}")
     start = standby.cell_levels(CORE, written, level, 0.0)
-    start.update(latch_levels(latches, level))
+    start.update(standby.latch_levels(CORE, latches, level))
     settled = standby.settle("settle", held, standby.rail_ties(CORE, "vdd", "0"), start)
     relaxed = standby.relax("relax", held, standby.rail_ties(CORE, "vdd", "0"), settled)
 

@@ -16,10 +16,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from benchgen import INPUTS, includes, macro  # noqa: E402
-
-ROWS = 16
-COLUMNS = 16
+from benchgen import COLUMNS, DATA_BITS, INPUTS, ROWS, cell_node, includes, macro  # noqa: E402
 
 # the ties start at 1 S and end at 1e-20 S, far below the cells' leakage
 DECADES = 20
@@ -174,10 +171,6 @@ def rail(prefix, kind, row):
     return f"{prefix}.xarray.{kind}{row}"
 
 
-def storage(prefix, row, column, node):
-    return f"{prefix}.xarray.xrow{row}.xcell{column}.{node}"
-
-
 def hold_checks(prefix, written, point=""):
     """Control lines that count, in weak_cells, every cell whose |Q - QB| is under
     half its rails or whose sign differs from written(row, column), and keep in
@@ -188,7 +181,7 @@ def hold_checks(prefix, written, point=""):
         lines.append(f"let rails = v({vpwr}){point} - v({vgnd}){point}")
         lines.append("let cell_supply = (rails lt cell_supply) ? rails : cell_supply")
         for column in range(COLUMNS):
-            q, qb = storage(prefix, row, column, "q"), storage(prefix, row, column, "qb")
+            q, qb = cell_node(row, column, "q", prefix), cell_node(row, column, "qb", prefix)
             split = (f"v({q}){point} - v({qb}){point}" if written(row, column)
                      else f"v({qb}){point} - v({q}){point}")
             lines.append(f"let weak_cells = weak_cells + (({split}) lt (rails / 2))")
@@ -201,7 +194,7 @@ def storage_nodes(prefix):
     for row in range(ROWS):
         nodes += [rail(prefix, "vpwr", row), rail(prefix, "vgnd", row)]
         for column in range(COLUMNS):
-            nodes += [storage(prefix, row, column, "q"), storage(prefix, row, column, "qb")]
+            nodes += [cell_node(row, column, "q", prefix), cell_node(row, column, "qb", prefix)]
     return nodes
 
 
@@ -217,6 +210,18 @@ def cell_levels(prefix, written, high, low):
         levels[rail(prefix, "vgnd", row)] = low
         for column in range(COLUMNS):
             one = written(row, column)
-            levels[storage(prefix, row, column, "q")] = high if one else low
-            levels[storage(prefix, row, column, "qb")] = low if one else high
+            levels[cell_node(row, column, "q", prefix)] = high if one else low
+            levels[cell_node(row, column, "qb", prefix)] = low if one else high
+    return levels
+
+
+def latch_levels(prefix, word, level):
+    """Each sense amplifier's SR latch and Q set to the bits of word."""
+    levels = {}
+    for bit in range(DATA_BITS):
+        one = (word >> bit) & 1
+        sense = f"{prefix}.xcolumn.xsense{bit}"
+        levels[f"{sense}.y"] = 0.0 if one else level
+        levels[f"{sense}.x"] = level if one else 0.0
+        levels[f"q{bit}"] = level if one else 0.0
     return levels

@@ -6,11 +6,10 @@ import sys
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchgen import (SOLVER, edge_time, figures, held_cells, idle, includes,  # noqa: E402
+from benchgen import (ROWS, SOLVER, edge_time, figures, held_cells, idle, includes,  # noqa: E402
                       macro, opposite_to_first_writes, read, read_checks, sources, transient,
                       word, write)
 
-ROWS = 16
 ONES, ZEROS, ODD, EVEN = 0b1111, 0b0000, 0b0101, 0b1010
 
 # rows alternate in parity so that back-to-back writes carry opposite data
