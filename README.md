@@ -15,7 +15,7 @@ tisane-sram is a 256-bit retention SRAM macro for IHP SG13G2, organised as 64 wo
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI" is the run of `.ci/run` on a clean clone of commit 5c89337 on 2026-12-25, on 8 cores; each figure is in its report (build/signoff/tisane/report.json) or printed by its bench in the run's folders under build/signoff/tisane/spec. That run ended SIGNOFF FAIL only because five rows of signoff/pending, for function, retention and the function bench's project rows, had nothing failing under them; they were then removed. The CI run of edaef12 on 2026-12-25, with those rows removed, gave the same figures and ended SIGNOFF OPEN, with only the rows of signoff/pending failing. Nothing has been extracted yet, and no model exists.
+Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI" is the run of `.ci/run` on a clean clone of commit 5c89337 on 2026-12-25, on 8 cores; each figure is in its report (build/signoff/tisane/report.json) or printed by its bench in the run's folders under build/signoff/tisane/spec. That run ended SIGNOFF FAIL only because five rows of signoff/pending, for function, retention and the function bench's project rows, had nothing failing under them; they were then removed. The CI runs of edaef12 and of 53af7c0 on 2026-12-25, with those rows removed, gave the same figures and ended SIGNOFF OPEN, with only the rows of signoff/pending failing. Nothing has been extracted yet, and no model exists.
 
 | row | limit | result | run |
 |---|---|---|---|
@@ -36,11 +36,11 @@ Every figure below comes from the schematic (leaf cells netlisted by xschem, est
 | senseamp_offset_sigma (project row) | 25 mV | 12.3 mV (tt, 30 samples) | CI |
 | model_access, logic_bench, logic_reset, flow_* | | not built | |
 
-The settled cell supply (VPWR - VGND of the worst row, at the standby operating point) printed by the retention runs is 668 mV at tt, 368 mV at ss, 553 mV at ff, 522 mV at sf and 443 mV at fs at 1.08 V, and 563 mV at tt with the 0.95 V standby supply. Both rails are within 3.2 mV of their supplies at wordline rise at every corner (access, 1.08 V).
+The settled cell supply (VPWR - VGND of the worst row, at the standby operating point) printed by the retention runs of the CI run of 53af7c0 (schematic) is 668 mV at tt, 368 mV at ss, 553 mV at ff, 522 mV at sf and 443 mV at fs at 1.08 V, and 563 mV at tt with the 0.95 V standby supply. At wordline rise VGND is at most 3.3 mV above VSS (ff) and VPWR at most 0.7 mV below VDD (fs) at every corner (access at 1.08 V, same run, schematic).
 
-The standby window of the first-cut clamps at tt (1.2 V, 27 C), without mismatch, from `make standby-window` (hold_snm and leakage with `signoff sim` at tt): a settled cell supply of 761 mV (VPWR - VGND of the worst row), a leakage ratio of 4.24 (array 1.19 nA warm against 5.04 nA with the clamps shorted; periphery 14.9 nA, macro 16.1 nA) and a hold margin of 330 mV.
+The standby window of the first-cut clamps at tt (1.2 V, 27 C), without mismatch, on the schematic, from `make standby-window` (hold_snm and leakage with `signoff sim` at tt): a settled cell supply of 761 mV (VPWR - VGND of the worst row), a leakage ratio of 4.24 (array 1.19 nA warm against 5.04 nA with the clamps shorted; periphery 14.9 nA, macro 16.1 nA) and a hold margin of 330 mV.
 
-Missed budget lines of the architecture, which are not locked limits: the settled cell supply is 368 mV at ss and 443 mV at fs against 0.45 V (CI). The VGND rise with a row reading at 1.32 V (budget 50 mV), the wordline hold-back (1.0 ns) and ACC after CLK (0.8 ns) are budget lines that no bench prints yet; earlier hand runs put all three over budget at their worst corner, and the corner stage gives them benches.
+Missed budget lines of the architecture, which are not locked limits: the settled cell supply is 368 mV at ss and 443 mV at fs against 0.45 V (CI run of 53af7c0, schematic). The VGND rise with a row reading at 1.32 V (budget 50 mV), the wordline hold-back (1.0 ns) and ACC after CLK (0.8 ns) are budget lines that no bench prints yet; earlier hand runs put all three over budget at their worst corner, and the corner stage gives them benches.
 
 ## Ports
 
@@ -126,9 +126,9 @@ The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the b
 
 ## CPU time
 
-A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads) cost 25.1 to 26.9 s of CPU in the function runs, 25.8 to 29.2 s in the retention runs and 26.7 s in the power run, as printed by cpu_s_per_cycle in the CI run of edaef12, where up to eight simulations shared the 8 cores (33 to 40 s in the CI run of 5c89337). About 20 to 27 ms of it goes to each Newton iteration (mostly device evaluation) and a cycle takes about 1,300 iterations, because the 50 ps step limit holds in the quiet part of each cycle too. A single function run at tt with a 100 ps limit took 20 s a cycle, but that limit let three of the 27 macro runs stop (doc/notes/timestep-too-small.md).
+A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads) cost 24.4 to 26.5 s of CPU in the function runs, 24.7 to 28.7 s in the retention runs and 26.2 s in the power run, as printed by cpu_s_per_cycle in the CI run of 53af7c0, where up to eight simulations shared the 8 cores (33 to 40 s in the CI run of 5c89337). In that run the retention transient at tt, 1.08 V, pattern 0 took 20,920 Newton iterations and 418 s over its 325 ns: about 20 ms an iteration, mostly device evaluation, and about 1,290 iterations a cycle, because the 50 ps step limit holds in the quiet part of each cycle too. A 100 ps limit let three of the 27 macro runs stop (doc/notes/timestep-too-small.md).
 
-CI took 2,583 s (43.1 minutes) of wall time on 8 cores in the CI run of edaef12 on 2026-12-25 (`ci wall time` in its log). The five function runs and the 22 retention runs take most of it; the CI run of 5c89337, with the power bench queued last, took 3,521 s (58.7 minutes).
+CI took 2,584 s (43.1 minutes) of wall time on 8 cores in the CI run of 53af7c0 on 2026-12-25 (`ci wall time` in its log), and 2,583 s in the CI run of edaef12. The five function runs and the 22 retention runs take most of it; the CI run of 5c89337, with the power bench queued last, took 3,521 s (58.7 minutes). The specification aims at 30 minutes; that aim is not met yet.
 
 ## Open items
 
