@@ -13,7 +13,7 @@ ROWS = 16
 COLUMNS = 16
 CORE = "xm.xcore"
 STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-MACRO_FILES = ["row", "array", "decoder", "column", "tisane"]
+MACRO_FILES = ["array", "decoder", "column", "tisane"]
 
 
 def edge_time(cycle):
