@@ -7,8 +7,8 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists logic benches test check function-tt standby-window clean
-all: netlists logic benches
+.PHONY: all netlists logic benches layout picture test check function-tt standby-window clean
+all: netlists logic benches layout
 
 netlists: $(NETLISTS)
 
@@ -50,3 +50,15 @@ function-tt: all
 standby-window: all
 	signoff sim signoff/tisane.toml hold_snm leakage --corner tt -j 1 --at vdd=1.2 --at temp=27 \
 	  --samples 0 --out build/signoff/standby-window
+
+# the row drawn in Magic, and its picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/row.gds
+
+build/layout/row.gds: layout/row.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag row.gds && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/row.tcl) > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	@! grep -E '^Error' build/layout/magic.log || { rm -f $@; exit 1; }
