@@ -62,3 +62,9 @@ build/layout/row.gds: layout/row.tcl
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/row.tcl) > magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	@! grep -E '^Error' build/layout/magic.log || { rm -f $@; exit 1; }
+
+picture: doc/row.png
+
+doc/row.png: build/layout/row.gds layout/picture.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py \
+	  -rd gds=build/layout/row.gds -rd png=$@
