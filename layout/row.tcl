@@ -13,12 +13,6 @@ proc cut {type x y} {
     r $type [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
 
-# poly contact with its pad; the metal1 is drawn by the caller
-proc pcon {x y} {
-    r poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    cut pc $x $y
-}
-
 proc via1 {x y} {
     r m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
     r m2 [expr {$x - 0.15}] [expr {$y - 0.10}] [expr {$x + 0.15}] [expr {$y + 0.10}]
@@ -35,11 +29,6 @@ proc column {type x y1 y2} {
     }
     r m1 [expr {$x - 0.08}] [expr {$first - 0.13}] [expr {$x + 0.08}] \
         [expr {$first + ($count - 1) * $pitch + 0.13}]
-}
-
-# gate with 0.18 um end caps over a strip from y1 to y2
-proc gate {x1 y1 y2} {
-    r poly $x1 [expr {$y1 - 0.18}] [expr {$x1 + 0.13}] [expr {$y2 + 0.18}]
 }
 
 # narrow device: 0.3 um contact pads kept 0.07 um clear of the gate end caps
@@ -69,7 +58,7 @@ set track(vgnd) 0.40
 set track(wl)   0.82
 set track(vpwr) 4.35
 
-# bitcell, left half drawn through a mirror about the cell centre
+# bitcell: both halves come from one drawing, the right one mirrored about the cell centre
 load bitcell
 proc half {side} {
     global W
