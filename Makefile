@@ -38,9 +38,12 @@ test:
 clean:
 	rm -rf build
 
+# every configuration in signoff/ is run whole, and the first failure fails the target
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check:
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tisane.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 function-tt: all
 	signoff sim signoff/tisane.toml function --corner tt

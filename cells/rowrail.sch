@@ -12,10 +12,11 @@ C {iopin.sym} -100 -360 2 0 {name=p5 lab=VDDA}
 C {iopin.sym} -100 260 2 0 {name=p6 lab=VSS}
 T {head clamp} -60 -420 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 0 -300 2 1 {name=MHC1 model=sg13_lv_pmos spiceprefix=X w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u}
-C {sym/pfet.sym} 0 -200 2 1 {name=MHC2 model=sg13_lv_pmos spiceprefix=X w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u}
-T {two 0.2 um diodes in series: narrower raises the
-ratio at sf, 125 C but lowers the cell supply at
-fs, 125 C, where the slow pmos sets VPWR} -420 -300 0 0 0.2 0.2 {}
+C {sym/pfet.sym} 0 -200 2 1 {name=MHC2 model=sg13_lv_pmos spiceprefix=X w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+T {0.2 um and 0.15 um diodes in series: the narrow
+one lifts the ratio at sf, 125 C to 3.3; both at
+0.15 um left 37 mV of hold margin at ss, -40 C,
+and a third diode left 0.22 V of cell supply} -420 -300 0 0 0.2 0.2 {}
 T {head switch} 280 -420 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 300 -300 0 0 {name=MHS1 model=sg13_lv_pmos spiceprefix=X w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {sym/pfet.sym} 300 -200 0 0 {name=MHS2 model=sg13_lv_pmos spiceprefix=X w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
@@ -33,9 +34,9 @@ C {sym/nfet.sym} 300 200 0 0 {name=MFS2 model=sg13_lv_nmos spiceprefix=X w=2u l=
 T {2 um stack: off current about a third of the row's
 VGND current at fs, 125 C; VGND rises 0.34 to 0.38 V
 in a read at ff, 1.32 V} 400 120 0 0 0.2 0.2 {}
-T {leakage bench on the schematic row, first cut, ratio and cell supply:
-tt 4.24 and 0.76 V, ss -40 C 4.59 and 0.37 V, ff 1.32 V 125 C 5.41 and 0.76 V,
-sf 1.08 V 125 C 3.09 and 0.52 V, fs 1.08 V 125 C 6.13 and 0.44 V} -420 320 0 0 0.2 0.2 {}
+T {leakage bench on the schematic row, ratio and cell supply:
+tt 4.50 and 0.74 V, ss -40 C 4.67 and 0.35 V, ff 1.32 V 125 C 5.61 and 0.76 V,
+sf 1.08 V 125 C 3.34 and 0.52 V, fs 1.08 V 125 C 6.29 and 0.43 V} -420 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -300 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 20 -200 0 1 {name=l2 lab=VDDA}
 C {lab_pin.sym} 320 -300 0 1 {name=l3 lab=VDDA}

@@ -39,12 +39,13 @@ C {sym/nfet.sym} 560 40 0 0 {name=MNNB model=sg13_lv_nmos spiceprefix=X w=0.3u l
 T {minimum pull-ups, both on and leaking
 through their gates in standby} 480 -370 0 0 0.2 0.2 {}
 T {wordline driver} 780 -400 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 800 -200 0 0 {name=MWPA model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sym/pfet.sym} 800 -100 0 0 {name=MWPB model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sym/pfet.sym} 800 -200 0 0 {name=MWPA model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pfet.sym} 800 -100 0 0 {name=MWPB model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sym/nfet.sym} 800 40 0 0 {name=MWN model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-T {0.5 um stack drives 32 access gates
-and the wire, its off current dominates
-the driver at sf, 125 C} 880 -230 0 0 0.2 0.2 {}
+T {0.3 um stack drives 32 access gates
+and the wire; its off current at sf, 125 C
+counts in the array current, and 0.5 um
+cost 0.2 of the leakage ratio there} 880 -230 0 0 0.2 0.2 {}
 T {minimum pull-down, on and leaking
 through its gate in standby} 880 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=VDD}

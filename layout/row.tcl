@@ -209,9 +209,9 @@ r m1 [expr {$c + 1.18}] 4.12 [expr {$c + 1.34}] [lindex $top 1]
 
 # wordline driver stage
 set d [expr {$c + 1.91}]
-r pdiff $d $py [expr {$d + 1.21}] [expr {$py + 0.50}]
-column pdc [expr {$d + 0.15}] $py [expr {$py + 0.50}]
-column pdc [expr {$d + 1.06}] $py [expr {$py + 0.50}]
+r pdiff $d $py [expr {$d + 1.21}] [expr {$py + 0.30}]
+column pdc [expr {$d + 0.15}] $py [expr {$py + 0.30}]
+column pdc [expr {$d + 1.06}] $py [expr {$py + 0.30}]
 r poly [expr {$d + 0.34}] 3.55 [expr {$d + 0.47}] 4.78
 r poly [expr {$d + 0.74}] 0.02 [expr {$d + 0.87}] 4.78
 r poly [expr {$d + 0.34}] 3.55 [expr {$d + 0.87}] 3.85
@@ -240,8 +240,9 @@ save wldriver
 load rowrail
 set e [expr {$d + 2.64}]
 
-# head clamp, two diodes in series
-r pdiff [expr {$e + 0.30}] $py [expr {$e + 1.14}] [expr {$py + 0.20}]
+# head clamp, two diodes in series, the one on VPWR narrower
+r pdiff [expr {$e + 0.30}] $py [expr {$e + 0.87}] [expr {$py + 0.20}]
+r pdiff [expr {$e + 0.87}] $py [expr {$e + 1.14}] [expr {$py + 0.15}]
 pad pdiff pdc [expr {$e + 0.15}] $py
 pad pdiff pdc [expr {$e + 0.72}] $py
 pad pdiff pdc [expr {$e + 1.29}] $py
