@@ -167,7 +167,7 @@ def read_checks(reads, counters):
 
 
 def cell_node(row, column, node, prefix=CORE):
-    return f"{prefix}.xarray.xrow{row}.xcell{column}.{node}"
+    return f"{prefix}.xarray.xrow{row}.xcell{column}_{node}"
 
 
 def held_cells(holds_one, prefix=CORE):
