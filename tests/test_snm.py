@@ -87,10 +87,19 @@ def test_piecewise_linear_inverter_known_square():
     assert result.hold1 == pytest.approx(0.25, abs=2e-3)
 
 
-def test_pair_below_unity_loop_gain_has_no_lobe():
-    result = lobes(*butterfly(ramp(0.5, 0.5), ramp(0.5, 0.5)))
-    assert result.hold0 <= 1e-3
-    assert result.hold1 <= 1e-3
+def test_pair_below_unity_loop_gain_is_refused():
+    with pytest.raises(CurveError, match="metastable"):
+        lobes(*butterfly(ramp(0.5, 0.5), ramp(0.5, 0.5)))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_skewed_pair_with_one_state_is_refused(swap):
+    # only Q low survives: the curves cross once, far from mid-supply
+    curve_q, curve_qb = butterfly(ramp(0.85, 3.0), ramp(0.15, 3.0))
+    if swap:
+        curve_q, curve_qb = curve_qb, curve_q
+    with pytest.raises(CurveError, match="metastable"):
+        lobes(curve_q, curve_qb)
 
 
 def test_curve_with_nan_is_refused():
@@ -181,3 +190,10 @@ def test_post_fails_on_an_empty_or_headless_file(tmp_path):
     path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
     with pytest.raises(snm_post.DataError):
         snm_post.margins(tmp_path, "hold")
+
+
+def test_post_fails_on_a_cell_with_one_state(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, ramp(0.85, 3.0), ramp(0.15, 3.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert snm_post.main(["snm_post", "hold"]) != 0
+    assert "snm_mv" not in capsys.readouterr().out

@@ -33,7 +33,9 @@ def lobes(curve_q, curve_qb):
 
     curve_q is (Q, QB) with Q forced, curve_qb is (QB, Q) with QB forced.
     hold0 is the lobe of the state Q low, hold1 that of Q high. A lobe that
-    the curves do not enclose comes out at zero or slightly below.
+    the curves do not enclose comes out at zero or slightly below. Curves
+    that cross only once (a cell with one stable state) raise CurveError,
+    because the held lobe has no metastable point to be measured from.
     """
     q1, qb1 = _check_curve(*curve_q, "curve with Q forced")
     qb2, q2 = _check_curve(*curve_qb, "curve with QB forced")
@@ -62,9 +64,7 @@ def lobes(curve_q, curve_qb):
     nonzero = np.flatnonzero(sign)
     rising = [int(nonzero[k + 1]) for k in range(len(nonzero) - 1)
               if sign[nonzero[k]] < 0 < sign[nonzero[k + 1]]]
-    if rising:
-        middle = min(rising, key=lambda index: abs(grid[index] - (low + high) / 2))
-    else:
-        # monostable: both lobes are measured from the single crossing
-        middle = int(np.argmin(np.abs(distance)))
+    if not rising:
+        raise CurveError("the curves have no metastable crossing: the cell holds one state only")
+    middle = min(rising, key=lambda index: abs(grid[index] - (low + high) / 2))
     return Lobes(hold0=float(distance[middle:].max()), hold1=float(-distance[:middle + 1].min()))
