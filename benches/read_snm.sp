@@ -3,7 +3,7 @@ read_snm
 .include $ROOT/spice/array.spice
 
 XCELL0 bl0 blb0 wl vpwr vgnd vdda 0 bitcell
-XCELL1 bl1 blb1 wl vpwr vgnd vdda 0 bitcell
+XCELL1 bl1 blb1 wl cvpwr cvgnd vdda 0 bitcell
 XCELL2 bl2 blb2 wl vpwr vgnd vdda 0 bitcell
 XCELL3 bl3 blb3 wl vpwr vgnd vdda 0 bitcell
 XCELL4 bl4 blb4 wl vpwr vgnd vdda 0 bitcell
@@ -51,13 +51,21 @@ VPREIN prein 0 0
 XBSEL sel selin vbench 0 sg13g2_buf_1
 XBPRE preb prein vbench 0 sg13g2_buf_1
 
+* swept cell rails: on the row for the op, on bench sources for the sweeps
+RCP cvpwr vpwr 1
+RCG cvgnd vgnd 1
+RBP cvpwr vbp 1e17
+RBG cvgnd vbg 1e17
+VBP vbp 0 {vdd}
+VBG vbg 0 0
+
 * forcing sources, open until altered
 VFQ fq 0 0
 VFQB fqb 0 0
 RFQ fq xcell1.q 1e17
 RFQB fqb xcell1.qb 1e17
 
-.nodeset v(vpwr)={vdd} v(vgnd)=0 v(wl)={vdd} v(selb)=0
+.nodeset v(vpwr)={vdd} v(vgnd)=0 v(cvpwr)={vdd} v(cvgnd)=0 v(wl)={vdd} v(selb)=0
 + v(xdriver.seld)={vdd} v(xdriver.wlb)=0
 + v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0
 + v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)={vdd} v(xcell3.qb)=0
@@ -112,9 +120,15 @@ else
   set low = "$&vlo"
   set high = "$&vhi"
   set step = "$&step"
+  alter vbp dc = $high
+  alter vbg dc = $low
+  alter rcp = 1e17
+  alter rcg = 1e17
+  alter rbp = 1
+  alter rbg = 1
 
-  * each sweep forces one storage node through 1 ohm; the foot switch
-  * carries the read currents of the whole row meanwhile. At -40 C some mismatch
+  * each sweep forces one storage node through 1 ohm, with the swept cell's rails
+  * held where the open row's 16 read currents left them. At -40 C some mismatch
   * samples stall where the cell trips unless the sweep runs at reltol 1e-3
   option reltol=1e-3 itl2=500
   alter rfq = 1
