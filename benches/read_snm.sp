@@ -1,28 +1,12 @@
 read_snm
 * row 0 open with the checkerboard written, bitlines precharged; column 1 (holding 1) is swept
+.include $ROOT/spice/row.spice
 .include $ROOT/spice/array.spice
 
-XCELL0 bl0 blb0 wl vpwr vgnd vdda 0 bitcell
-XCELL1 bl1 blb1 wl cvpwr cvgnd vdda 0 bitcell
-XCELL2 bl2 blb2 wl vpwr vgnd vdda 0 bitcell
-XCELL3 bl3 blb3 wl vpwr vgnd vdda 0 bitcell
-XCELL4 bl4 blb4 wl vpwr vgnd vdda 0 bitcell
-XCELL5 bl5 blb5 wl vpwr vgnd vdda 0 bitcell
-XCELL6 bl6 blb6 wl vpwr vgnd vdda 0 bitcell
-XCELL7 bl7 blb7 wl vpwr vgnd vdda 0 bitcell
-XCELL8 bl8 blb8 wl vpwr vgnd vdda 0 bitcell
-XCELL9 bl9 blb9 wl vpwr vgnd vdda 0 bitcell
-XCELL10 bl10 blb10 wl vpwr vgnd vdda 0 bitcell
-XCELL11 bl11 blb11 wl vpwr vgnd vdda 0 bitcell
-XCELL12 bl12 blb12 wl vpwr vgnd vdda 0 bitcell
-XCELL13 bl13 blb13 wl vpwr vgnd vdda 0 bitcell
-XCELL14 bl14 blb14 wl vpwr vgnd vdda 0 bitcell
-XCELL15 bl15 blb15 wl vpwr vgnd vdda 0 bitcell
-XRAIL sel selb vpwr vgnd vdda 0 rowrail
-XDRIVER sel wl selb vdd 0 wldriver
+XROW sel bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl vpwr vgnd vdda vdd 0 row
 XWIRES bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl vpwr vgnd 0 row_wires
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl vpwr vgnd 0 row_wires
 
 XPRE0 bl0 blb0 preb vddb precharge
 XPRE1 bl1 blb1 preb vddb precharge
@@ -41,6 +25,10 @@ XPRE13 bl13 blb13 preb vddb precharge
 XPRE14 bl14 blb14 preb vddb precharge
 XPRE15 bl15 blb15 preb vddb precharge
 
+* swept cell, column 1: its storage nodes inside the row, named here only
+VSWEPTQ xrow.xcell1.q swept_q 0
+VSWEPTQB xrow.xcell1.qb swept_qb 0
+
 * supplies and bench drivers
 VDDA vdda 0 {vdd}
 VDD vdd 0 {vdd}
@@ -51,31 +39,29 @@ VPREIN prein 0 0
 XBSEL sel selin vbench 0 sg13g2_buf_1
 XBPRE preb prein vbench 0 sg13g2_buf_1
 
-* swept cell rails: on the row for the op, on bench sources for the sweeps
-RCP cvpwr vpwr 1
-RCG cvgnd vgnd 1
-RBP cvpwr vbp 1e17
-RBG cvgnd vbg 1e17
+* row rails: free for the op, held by bench sources during the sweeps
+RBP vpwr vbp 1e17
+RBG vgnd vbg 1e17
 VBP vbp 0 {vdd}
 VBG vbg 0 0
 
 * forcing sources, open until altered
 VFQ fq 0 0
 VFQB fqb 0 0
-RFQ fq xcell1.q 1e17
-RFQB fqb xcell1.qb 1e17
+RFQ fq swept_q 1e17
+RFQB fqb swept_qb 1e17
 
-.nodeset v(vpwr)={vdd} v(vgnd)=0 v(cvpwr)={vdd} v(cvgnd)=0 v(wl)={vdd} v(selb)=0
-+ v(xdriver.seld)={vdd} v(xdriver.wlb)=0
-+ v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0
-+ v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)={vdd} v(xcell3.qb)=0
-+ v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)={vdd} v(xcell5.qb)=0
-+ v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)={vdd} v(xcell7.qb)=0
-+ v(xcell8.q)=0 v(xcell8.qb)={vdd} v(xcell9.q)={vdd} v(xcell9.qb)=0
-+ v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)={vdd} v(xcell11.qb)=0
-+ v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xcell13.q)={vdd} v(xcell13.qb)=0
-+ v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xcell15.q)={vdd} v(xcell15.qb)=0
-
+.nodeset v(vpwr)={vdd} v(vgnd)=0 v(wl)={vdd} v(xrow.selb)=0
++ v(xrow.xdriver.seld)={vdd} v(xrow.xdriver.wlb)=0
++ v(swept_q)={vdd} v(swept_qb)=0
++ v(xrow.xcell0.qb)={vdd} v(xrow.xcell0.q)=0 v(xrow.xcell2.qb)={vdd} v(xrow.xcell2.q)=0
++ v(xrow.xcell3.q)={vdd} v(xrow.xcell3.qb)=0 v(xrow.xcell4.qb)={vdd} v(xrow.xcell4.q)=0
++ v(xrow.xcell5.q)={vdd} v(xrow.xcell5.qb)=0 v(xrow.xcell6.qb)={vdd} v(xrow.xcell6.q)=0
++ v(xrow.xcell7.q)={vdd} v(xrow.xcell7.qb)=0 v(xrow.xcell8.qb)={vdd} v(xrow.xcell8.q)=0
++ v(xrow.xcell9.q)={vdd} v(xrow.xcell9.qb)=0 v(xrow.xcell10.qb)={vdd} v(xrow.xcell10.q)=0
++ v(xrow.xcell11.q)={vdd} v(xrow.xcell11.qb)=0 v(xrow.xcell12.qb)={vdd} v(xrow.xcell12.q)=0
++ v(xrow.xcell13.q)={vdd} v(xrow.xcell13.qb)=0 v(xrow.xcell14.qb)={vdd} v(xrow.xcell14.q)=0
++ v(xrow.xcell15.q)={vdd} v(xrow.xcell15.qb)=0
 
 .control
 set num_threads=1
@@ -90,13 +76,17 @@ let vlo = v(vgnd)
 let vhi = v(vpwr)
 let half = 0.5 * (vhi - vlo)
 let held = 16
-foreach cell xcell1 xcell3 xcell5 xcell7 xcell9 xcell11 xcell13 xcell15
+let split = v(swept_q) - v(swept_qb)
+if split < half
+  let held = held - 1
+end
+foreach cell xrow.xcell3 xrow.xcell5 xrow.xcell7 xrow.xcell9 xrow.xcell11 xrow.xcell13 xrow.xcell15
   let split = v({$cell}.q) - v({$cell}.qb)
   if split < half
     let held = held - 1
   end
 end
-foreach cell xcell0 xcell2 xcell4 xcell6 xcell8 xcell10 xcell12 xcell14
+foreach cell xrow.xcell0 xrow.xcell2 xrow.xcell4 xrow.xcell6 xrow.xcell8 xrow.xcell10 xrow.xcell12 xrow.xcell14
   let split = v({$cell}.qb) - v({$cell}.q)
   if split < half
     let held = held - 1
@@ -112,36 +102,36 @@ echo "cells_not_held = $&lost"
 if held < 16
   echo "read_snm: a cell lost its written level at the operating point, no curves written"
 else
-  let q = v(xcell1.q)
-  let qb = v(xcell1.qb)
+  let q = v(swept_q)
+  let qb = v(swept_qb)
   wrdata read_op.txt q qb vlo vhi
 
   let step = (vhi - vlo) / 200
   set low = "$&vlo"
   set high = "$&vhi"
   set step = "$&step"
+
+  * the rails stay where the open row's 16 read currents left them; the row's
+  * current then flows through the 1 mohm ties, a fraction of a millivolt
   alter vbp dc = $high
   alter vbg dc = $low
-  alter rcp = 1e17
-  alter rcg = 1e17
-  alter rbp = 1
-  alter rbg = 1
+  alter rbp = 1m
+  alter rbg = 1m
 
-  * each sweep forces one storage node through 1 ohm, with the swept cell's rails
-  * held where the open row's 16 read currents left them. At -40 C some mismatch
+  * each sweep forces one storage node through 1 ohm. At -40 C some mismatch
   * samples stall where the cell trips unless the sweep runs at reltol 1e-3
   option reltol=1e-3 itl2=500
   alter rfq = 1
   dc vfq $low $high $step
-  let q = v(xcell1.q)
-  let qb = v(xcell1.qb)
+  let q = v(swept_q)
+  let qb = v(swept_qb)
   wrdata read_q.txt q qb
 
   alter rfq = 1e17
   alter rfqb = 1
   dc vfqb $low $high $step
-  let q = v(xcell1.q)
-  let qb = v(xcell1.qb)
+  let q = v(swept_q)
+  let qb = v(swept_qb)
   wrdata read_qb.txt q qb
 end
 .endc
