@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Read margin of one column: the first read of a row from standby, less the
+offset of the same sense amplifier in the same mismatch sample.
+
+Run by signoff once per corner and sample, from the project's root.
+"""
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import standby  # noqa: E402
+from benchgen import ADDRESS_BITS, COLUMNS, DATA_BITS, STDCELL_SPICE  # noqa: E402
+
+ROW = 0
+SELECT = 1
+COLUMN = SELECT
+OTHER_ROWS = 15
+
+# bitline wire of one row, as in row_wires
+ROW_WIRE_FF = 0.36
+
+# the read starts at CLK; Q is taken 1 ns after SAE, and the search steps stop there
+CLOCK_EDGE = 1.0
+STOP = 8.0
+SETTLE = 1.0
+
+# offset search: the split runs from -RANGE to +RANGE in STEPS halvings, 0.8 mV apart
+RANGE = 0.1
+STEPS = 8
+
+
+def holds_one(column, row=ROW):
+    return (row + column) % 2 == 1
+
+
+def bus(name, count=COLUMNS):
+    return " ".join(f"{name}{index}" for index in range(count))
+
+
+def address_bits():
+    address = 4 * ROW + SELECT
+    return [(address >> bit) & 1 for bit in range(ADDRESS_BITS)]
+
+
+def circuit(clock=True):
+    """The column between its bench buffers; the clock stays low unless clock is set."""
+    lines = [".include $ROOT/spice/row.spice",
+             ".include $ROOT/spice/array.spice",
+             ".include $ROOT/spice/decoder.spice",
+             ".include $ROOT/spice/column.spice",
+             ".include " + STDCELL_SPICE]
+
+    lines += [f"XROW sel0 {bus('bl')} {bus('blb')} wl vpwr vgnd vdda vdd 0 row",
+              f"XWIRES {bus('bl')} {bus('blb')} wl vpwr vgnd 0 row_wires"]
+
+    # the other rows stand by with the opposite data on the read column, whose
+    # access devices then leak against the bitline that must stay high; their
+    # cells sit on full rails, which leak more than their standby rails would
+    load = f"{OTHER_ROWS * ROW_WIRE_FF:.3g}f"
+    for column in range(COLUMNS):
+        lines.append(f"CBL{column} bl{column} 0 {load}")
+        lines.append(f"CBLB{column} blb{column} 0 {load}")
+    for row in range(1, OTHER_ROWS + 1):
+        lines.append(f"XIDLE{row} bl{COLUMN} blb{COLUMN} 0 vdda 0 vdda 0 bitcell")
+
+    lines += [f"XDECODER {bus('a', ADDRESS_BITS)} acc {bus('sel')} cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 vdd 0 decoder",
+              f"XCOLUMN {bus('bl')} {bus('blb')} preb cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 wen sae "
+              f"{bus('d', DATA_BITS)} {bus('q', DATA_BITS)} vddb vdd 0 column",
+              "XTIMING clk ceq weq acc preb wen sae vdd 0 timing",
+              "CACC acc 0 4f",
+              "CPREB preb 0 8f",
+              "CWEN wen 0 8f",
+              "CSAE sae 0 8f"]
+    for bit in range(ADDRESS_BITS):
+        lines.append(f"CA{bit} a{bit} 0 4f")
+    for bit in range(DATA_BITS):
+        lines.append(f"CD{bit} d{bit} 0 4f")
+
+    # CEQ, WEQ and the address are registered before ACC in the macro, so the
+    # bench holds them at the read's values from the start
+    edge = f"pwl(0 0 {CLOCK_EDGE:g}n 0 {CLOCK_EDGE + 0.1:g}n {{vdd}})" if clock else "0"
+    lines += ["VDDA vdda 0 {vdd}",
+              "VDD vdd 0 {vdd}",
+              "VDDB vddb 0 {vdd}",
+              "VBENCH vbench 0 {vdd}",
+              f"VCLK in_clk 0 {edge}",
+              "VCEQ in_ceq 0 {vdd}",
+              "VWEQ in_weq 0 0",
+              "XBCLK clk in_clk vbench 0 sg13g2_buf_1",
+              "XBCEQ ceq in_ceq vbench 0 sg13g2_buf_1",
+              "XBWEQ weq in_weq vbench 0 sg13g2_buf_1"]
+    for bit, value in enumerate(address_bits()):
+        level = "{vdd}" if value else "0"
+        lines.append(f"VA{bit} in_a{bit} 0 {level}")
+        lines.append(f"XBA{bit} a{bit} in_a{bit} vbench 0 sg13g2_buf_1")
+    for bit in range(DATA_BITS):
+        lines.append(f"VD{bit} in_d{bit} 0 0")
+        lines.append(f"XBD{bit} d{bit} in_d{bit} vbench 0 sg13g2_buf_1")
+        lines.append(f"XL{bit} load{bit} loadb{bit} 0 q{bit} vbench vbench 0 sg13g2_dfrbp_1")
+
+    # the split is forced as in the offset bench: shift - range, never a negative parameter
+    lines += [f".param shift={RANGE:g} force=1e17",
+              f".param low_dl={{max({RANGE:g} - shift, 0)}}",
+              f".param low_dlb={{max(shift - {RANGE:g}, 0)}}",
+              "VFDL fdl 0 {vdd - low_dl}",
+              "VFDLB fdlb 0 {vdd - low_dlb}",
+              "RFDL fdl xcolumn.dl0 {force}",
+              "RFDLB fdlb xcolumn.dlb0 {force}"]
+    return lines
+
+
+def cell_pairs():
+    """(high node, low node) of every cell that must hold its level."""
+    pairs = []
+    for column in range(COLUMNS):
+        high, low = ("q", "qb") if holds_one(column) else ("qb", "q")
+        pairs.append((f"xrow.xcell{column}.{high}", f"xrow.xcell{column}.{low}"))
+    for row in range(1, OTHER_ROWS + 1):
+        pairs.append((f"xidle{row}.qb", f"xidle{row}.q"))
+    return pairs
+
+
+def start_levels(vdd):
+    levels = {"vpwr": vdd, "vgnd": 0.0}
+    for high, low in cell_pairs():
+        levels[high] = vdd
+        levels[low] = 0.0
+    # the sense amplifiers' Q latches start opposite to the word read
+    for bit in range(DATA_BITS):
+        sense = f"xcolumn.xsense{bit}"
+        one = bit == 0 and holds_one(COLUMN)
+        levels[f"{sense}.y"] = vdd if one else 0.0
+        levels[f"{sense}.x"] = 0.0 if one else vdd
+    return levels
+
+
+def held_check():
+    """Counts in lost every cell below half its rails; a check that cannot run counts them all."""
+    pairs = cell_pairs()
+    lines = ["let half = 0.5 * (v(vpwr) - v(vgnd))",
+             f"let lost = {len(pairs)}"]
+    for high, low in pairs:
+        lines.append(f"let lost = lost - ((v({high}) - v({low})) ge half)")
+    return lines
+
+
+def read_deck(relaxed):
+    stop = f"{STOP:g}n"
+    saves = (f"save v(vdd) v(clk) v(sae) v(wl) v(vpwr) v(vgnd) v(bl{COLUMN}) v(blb{COLUMN}) "
+             "v(xcolumn.dl0) v(xcolumn.dlb0) v(q0)")
+    lines = ["* read_margin: first read of a standby row, then the offset search"]
+    lines += standby.header() + circuit() + standby.nodesets(relaxed, SOURCE_NODES)
+    lines += [standby.TOLERANCES, ".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
+    lines += held_check()
+    lines += ["let standby_supply_mv = 1e3 * (v(vpwr) - v(vgnd))",
+              "let vgnd_op = v(vgnd)",
+              "set vgnd_op = \"$&vgnd_op\"",
+              "print lost standby_supply_mv",
+
+              saves, f"tran 10p {stop} 0 50p",
+              "let start_moved_mv = 1e3 * abs(v(vgnd)[0] - $vgnd_op)",
+              "let level = v(vdd)[0]",
+              "let mid = level / 2",
+              "meas tran clk_edge when v(clk)=mid rise=1",
+              "meas tran wl_rise when v(wl)=mid rise=1",
+              "meas tran sae_rise when v(sae)=mid rise=1",
+              "meas tran dl_sae find v(xcolumn.dl0) at=sae_rise",
+              "meas tran dlb_sae find v(xcolumn.dlb0) at=sae_rise",
+              f"meas tran bl_sae find v(bl{COLUMN}) at=sae_rise",
+              f"meas tran blb_sae find v(blb{COLUMN}) at=sae_rise",
+              "meas tran vgnd_sae find v(vgnd) at=sae_rise",
+              "meas tran vpwr_sae find v(vpwr) at=sae_rise",
+              f"let sample_at = sae_rise + {SETTLE:g}e-9",
+              "meas tran q_read find v(q0) at=sample_at",
+              "let split_mv = 1e3 * (dl_sae - dlb_sae)",
+              "let bitline_split_mv = 1e3 * (bl_sae - blb_sae)",
+              "let wl_to_sae_ps = 1e12 * (sae_rise - wl_rise)",
+              "let clk_to_sae_ps = 1e12 * (sae_rise - clk_edge)",
+              "let vgnd_at_sae_mv = 1e3 * vgnd_sae",
+              "let vpwr_at_sae_mv = 1e3 * (level - vpwr_sae)",
+              "let read_one = q_read gt mid",
+              "print split_mv bitline_split_mv wl_to_sae_ps clk_to_sae_ps vgnd_at_sae_mv vpwr_at_sae_mv",
+              "print read_one start_moved_mv",
+              "set mid = \"$&mid\"",
+              "let search_stop = sample_at + 0.1e-9",
+              "set sample_at = \"$&sample_at\"",
+              "set search_stop = \"$&search_stop\"",
+
+              # every search step runs the same read with DL0 and DLB0 held through
+              # 1 ohm; set variables carry the bounds past destroy
+              "alterparam force = 1",
+              f"set lower = -{RANGE:g}",
+              f"set upper = {RANGE:g}",
+              "set steps = 0",
+              f"repeat {STEPS}",
+              "  destroy all",
+              "  let trial = ($lower + $upper) / 2",
+              f"  let shift = trial + {RANGE:g}",
+              "  alterparam shift = $&shift",
+              "  reset",
+              "  save v(q0)",
+              "  tran 10p $search_stop 0 50p",
+              "  meas tran q_forced find v(q0) at=$sample_at",
+              "  if q_forced > $mid",
+              "    set upper = \"$&trial\"",
+              "  else",
+              "    set lower = \"$&trial\"",
+              "  end",
+              "  let count = $steps + 1",
+              "  set steps = \"$&count\"",
+              "end",
+              "let offset_mv = 1e3 * ($lower + $upper) / 2",
+              "let search_steps = $steps",
+              "print offset_mv search_steps",
+              ".endc", ".end"]
+    return lines
+
+
+# nodes that the bench's own sources drive take no nodeset
+SOURCE_NODES = {"vbench", "vdd", "vdda", "vddb", "tie_decades", "fdl", "fdlb",
+                "in_clk", "in_ceq", "in_weq"} | {f"in_a{bit}" for bit in range(ADDRESS_BITS)} \
+    | {f"in_d{bit}" for bit in range(DATA_BITS)}
+
+FIGURES = ("lost", "standby_supply_mv", "split_mv", "bitline_split_mv", "wl_to_sae_ps",
+           "clk_to_sae_ps", "vgnd_at_sae_mv", "vpwr_at_sae_mv", "read_one", "start_moved_mv",
+           "offset_mv", "search_steps")
+
+
+def main():
+    os.chdir(os.environ.get("SIGNOFF_DIR", os.getcwd()))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ties = [("vpwr", "vdd"), ("vgnd", "0")]
+
+    # standby point: periphery settled on tied rails, ties opened, then a true op
+    quiet = circuit(clock=False)
+    settled = standby.settle("settle", quiet, ties, start_levels(vdd))
+    relaxed = standby.relax("relax", quiet, ties, settled, SOURCE_NODES)
+
+    found = standby.measure("read", read_deck(relaxed), FIGURES)
+    if found["lost"]:
+        sys.exit(f"read_margin: {found['lost']:g} cells below half their cell supply at the standby point")
+    # the transient solves its own operating point, which must be the one checked
+    if found["start_moved_mv"] > 1:
+        sys.exit(f"read_margin: the read started {found['start_moved_mv']:.1f} mV of VGND away from the standby point")
+    if found["search_steps"] != STEPS:
+        sys.exit(f"read_margin: the offset search stopped after {found['search_steps']:g} steps")
+    if not found["read_one"]:
+        sys.exit("read_margin: the read returned 0 where the cell holds 1")
+
+    # a 1 is read, so the margin is the split above the offset
+    print(f"margin_mv = {found['split_mv'] - found['offset_mv']:.2f}")
+    print(f"split_mv = {found['split_mv']:.2f}")
+    print(f"offset_mv = {found['offset_mv']:.2f}")
+    for name in ("bitline_split_mv", "wl_to_sae_ps", "clk_to_sae_ps", "vgnd_at_sae_mv",
+                 "vpwr_at_sae_mv", "standby_supply_mv"):
+        print(f"{name} = {found[name]:.2f}")
+    print(f"cpu_s = {standby.child_cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()
