@@ -27,6 +27,11 @@ CLOCK_EDGE = 1.0
 STOP = 8.0
 SETTLE = 1.0
 
+# At reltol 1e-3 with KLU one search step at fs stopped with 'timestep too small' on
+# VPWR as the wordline rose, so the read and the search run at 1e-4 without KLU, as
+# the access bench does.
+READ_TOLERANCE = "option reltol=1e-4"
+
 # offset search: the split runs from -RANGE to +RANGE in STEPS halvings, 0.8 mV apart
 RANGE = 0.1
 STEPS = 8
@@ -124,7 +129,13 @@ def cell_pairs():
 
 
 def start_levels(vdd):
-    levels = {"vpwr": vdd, "vgnd": 0.0}
+    # the row starts deselected with its bitlines precharged, so that no wordline
+    # pulse at power-up writes the bitlines' start levels into its cells
+    levels = {"vpwr": vdd, "vgnd": 0.0, "sel0": 0.0, "wl": 0.0, "xrow.selb": vdd,
+              "xrow.xdriver.seld": 0.0, "xrow.xdriver.wlb": vdd}
+    for column in range(COLUMNS):
+        levels[f"bl{column}"] = vdd
+        levels[f"blb{column}"] = vdd
     for high, low in cell_pairs():
         levels[high] = vdd
         levels[low] = 0.0
@@ -152,7 +163,7 @@ def read_deck(relaxed):
     saves = (f"save v(vdd) v(clk) v(sae) v(wl) v(vpwr) v(vgnd) v(bl{COLUMN}) v(blb{COLUMN}) "
              "v(xcolumn.dl0) v(xcolumn.dlb0) v(q0)")
     lines = ["* read_margin: first read of a standby row, then the offset search"]
-    lines += standby.header() + circuit() + standby.nodesets(relaxed, SOURCE_NODES)
+    lines += standby.header(klu=False) + circuit() + standby.nodesets(relaxed, SOURCE_NODES)
     lines += [standby.TOLERANCES, ".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
     lines += held_check()
     lines += ["let standby_supply_mv = 1e3 * (v(vpwr) - v(vgnd))",
@@ -160,7 +171,7 @@ def read_deck(relaxed):
               "set vgnd_op = \"$&vgnd_op\"",
               "print lost standby_supply_mv",
 
-              saves, f"tran 10p {stop} 0 50p",
+              READ_TOLERANCE, saves, f"tran 10p {stop} 0 50p",
               "let start_moved_mv = 1e3 * abs(v(vgnd)[0] - $vgnd_op)",
               "let level = v(vdd)[0]",
               "let mid = level / 2",

@@ -1,0 +1,5 @@
+# Read margin search step stopped at fs
+
+At fs, 1.08 V and 125 C, one of 30 mismatch samples (sample 18) stopped in the fourth step of the offset search with 'timestep too small' on VPWR at 4.29 ns, as the row opened and the wordline rose. The bench ran at the configuration's reltol of 1e-3 with KLU, and the run failed as it must.
+
+The read and the search now run at reltol 1e-4 without KLU, the settings with which the access bench carries the same first opening of a standby row.
