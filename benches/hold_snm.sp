@@ -1,12 +1,8 @@
 hold_snm
 * row 0 in standby with the checkerboard written; column 1 (holding 1) is swept
-.include $ROOT/spice/row.spice
-.include $ROOT/spice/array.spice
 
 XROW sel bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl vpwr vgnd vdda vdd 0 row
-XWIRES bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl vpwr vgnd 0 row_wires
 
 XPRE0 bl0 blb0 preb vddb precharge
 XPRE1 bl1 blb1 preb vddb precharge
@@ -26,8 +22,8 @@ XPRE14 bl14 blb14 preb vddb precharge
 XPRE15 bl15 blb15 preb vddb precharge
 
 * swept cell, column 1: its storage nodes inside the row, named here only
-VSWEPTQ xrow.xcell1.q swept_q 0
-VSWEPTQB xrow.xcell1.qb swept_qb 0
+VSWEPTQ xrow.xcell1_q swept_q 0
+VSWEPTQB xrow.xcell1_qb swept_qb 0
 
 * supplies and bench drivers
 VDDA vdda 0 {vdd}
@@ -52,16 +48,16 @@ RFQ fq swept_q 1e17
 RFQB fqb swept_qb 1e17
 
 .nodeset v(vpwr)={vdd} v(vgnd)=0 v(wl)=0 v(xrow.selb)={vdd}
-+ v(xrow.xdriver.seld)=0 v(xrow.xdriver.wlb)={vdd}
++ v(xrow.xdriver_seld)=0 v(xrow.xdriver_wlb)={vdd}
 + v(swept_q)={vdd} v(swept_qb)=0
-+ v(xrow.xcell0.qb)={vdd} v(xrow.xcell0.q)=0 v(xrow.xcell2.qb)={vdd} v(xrow.xcell2.q)=0
-+ v(xrow.xcell3.q)={vdd} v(xrow.xcell3.qb)=0 v(xrow.xcell4.qb)={vdd} v(xrow.xcell4.q)=0
-+ v(xrow.xcell5.q)={vdd} v(xrow.xcell5.qb)=0 v(xrow.xcell6.qb)={vdd} v(xrow.xcell6.q)=0
-+ v(xrow.xcell7.q)={vdd} v(xrow.xcell7.qb)=0 v(xrow.xcell8.qb)={vdd} v(xrow.xcell8.q)=0
-+ v(xrow.xcell9.q)={vdd} v(xrow.xcell9.qb)=0 v(xrow.xcell10.qb)={vdd} v(xrow.xcell10.q)=0
-+ v(xrow.xcell11.q)={vdd} v(xrow.xcell11.qb)=0 v(xrow.xcell12.qb)={vdd} v(xrow.xcell12.q)=0
-+ v(xrow.xcell13.q)={vdd} v(xrow.xcell13.qb)=0 v(xrow.xcell14.qb)={vdd} v(xrow.xcell14.q)=0
-+ v(xrow.xcell15.q)={vdd} v(xrow.xcell15.qb)=0
++ v(xrow.xcell0_qb)={vdd} v(xrow.xcell0_q)=0 v(xrow.xcell2_qb)={vdd} v(xrow.xcell2_q)=0
++ v(xrow.xcell3_q)={vdd} v(xrow.xcell3_qb)=0 v(xrow.xcell4_qb)={vdd} v(xrow.xcell4_q)=0
++ v(xrow.xcell5_q)={vdd} v(xrow.xcell5_qb)=0 v(xrow.xcell6_qb)={vdd} v(xrow.xcell6_q)=0
++ v(xrow.xcell7_q)={vdd} v(xrow.xcell7_qb)=0 v(xrow.xcell8_qb)={vdd} v(xrow.xcell8_q)=0
++ v(xrow.xcell9_q)={vdd} v(xrow.xcell9_qb)=0 v(xrow.xcell10_qb)={vdd} v(xrow.xcell10_q)=0
++ v(xrow.xcell11_q)={vdd} v(xrow.xcell11_qb)=0 v(xrow.xcell12_qb)={vdd} v(xrow.xcell12_q)=0
++ v(xrow.xcell13_q)={vdd} v(xrow.xcell13_qb)=0 v(xrow.xcell14_qb)={vdd} v(xrow.xcell14_q)=0
++ v(xrow.xcell15_q)={vdd} v(xrow.xcell15_qb)=0
 
 * standby currents fall to femtoamperes at -40 C
 .options gmin=1e-18 abstol=1e-18 itl1=500
@@ -84,13 +80,13 @@ if split < half
   let held = held - 1
 end
 foreach cell xrow.xcell3 xrow.xcell5 xrow.xcell7 xrow.xcell9 xrow.xcell11 xrow.xcell13 xrow.xcell15
-  let split = v({$cell}.q) - v({$cell}.qb)
+  let split = v({$cell}_q) - v({$cell}_qb)
   if split < half
     let held = held - 1
   end
 end
 foreach cell xrow.xcell0 xrow.xcell2 xrow.xcell4 xrow.xcell6 xrow.xcell8 xrow.xcell10 xrow.xcell12 xrow.xcell14
-  let split = v({$cell}.qb) - v({$cell}.q)
+  let split = v({$cell}_qb) - v({$cell}_q)
   if split < half
     let held = held - 1
   end
