@@ -12,7 +12,8 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import standby  # noqa: E402
-from benchgen import CORE, DATA_BITS, edge_time, includes, macro, read, sources, word  # noqa: E402
+from benchgen import (CORE, DATA_BITS, PERIOD, edge_time, includes, macro, read,  # noqa: E402
+                      sources, transient, word)
 from standby import rail  # noqa: E402
 
 ROW = 5
@@ -36,11 +37,17 @@ def latch_start():
     return sum((not one) << bit for bit, one in enumerate(expected()))
 
 
+def data_lines(bit):
+    return f"v({CORE}.xcolumn.dl{bit})", f"v({CORE}.xcolumn.dlb{bit})"
+
+
 def read_deck(circuit, relaxed):
     wl = f"v({rail(CORE, 'wl', ROW)})"
     vpwr = f"v({rail(CORE, 'vpwr', ROW)})"
     vgnd = f"v({rail(CORE, 'vgnd', ROW)})"
+    sae = f"v({CORE}.sae)"
     outputs = " ".join(f"v(q{bit})" for bit in range(DATA_BITS))
+    lines_of_data = " ".join(" ".join(data_lines(bit)) for bit in range(DATA_BITS))
 
     lines = ["* access: first read of a standby row"] + standby.header(klu=False) + circuit
     lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
@@ -53,9 +60,10 @@ def read_deck(circuit, relaxed):
         lines += [f"let op_q{bit} = v(q{bit})", f"print op_q{bit}"]
 
     # the transient solves its own operating point, so its first point is checked again
-    lines += ["save v(vbench) v(vdd) v(clk) " + outputs + f" {wl}",
+    lines += ["save v(vbench) v(vdd) v(clk) " + outputs + f" {wl} {sae} " + lines_of_data,
               "save " + " ".join(f"v({node})" for node in standby.storage_nodes(CORE)),
-              READ_TOLERANCE, f"tran 1n {STOP:g}n"]
+              READ_TOLERANCE]
+    lines += transient(STOP, [edge_time(0)])
     lines += standby.hold_checks(CORE, standby.checkerboard, "[0]")
     lines += ["let start_weak_cells = weak_cells", f"let start_vpwr = {vpwr}[0]",
               f"let start_vgnd = {vgnd}[0]", "print start_weak_cells start_vpwr start_vgnd",
@@ -69,13 +77,30 @@ def read_deck(circuit, relaxed):
     lines += [f"meas tran vdda_wl find v(vdd) when {wl}=tenth rise=1",
               f"meas tran vpwr_wl find {vpwr} when {wl}=tenth rise=1",
               f"meas tran vgnd_wl find {vgnd} when {wl}=tenth rise=1",
-              "let last = q0_edge"]
+              f"meas tran vdda_sae find v(vdd) when {sae}=half rise=1",
+              f"meas tran vpwr_sae find {vpwr} when {sae}=half rise=1",
+              f"meas tran vgnd_sae find {vgnd} when {sae}=half rise=1"]
+
+    # data-line split at SAE toward the value read, the least of the four bits
+    for bit, one in enumerate(expected()):
+        high, low = data_lines(bit) if one else data_lines(bit)[::-1]
+        lines += [f"let split{bit} = {high} - {low}",
+                  f"meas tran split{bit}_sae find split{bit} when {sae}=half rise=1"]
+    lines.append("let split_sae = split0_sae")
+    for bit in range(1, DATA_BITS):
+        lines.append(f"let split_sae = (split{bit}_sae lt split_sae) ? split{bit}_sae : split_sae")
+
+    lines += ["let last = q0_edge"]
     for bit in range(1, DATA_BITS):
         lines.append(f"let last = (q{bit}_edge gt last) ? q{bit}_edge : last")
     lines += ["let t_access_ns = (last - clk_edge) * 1e9",
               "let vpwr_at_wl_mv = (vdda_wl - vpwr_wl) * 1e3",
               "let vgnd_at_wl_mv = vgnd_wl * 1e3",
-              "print t_access_ns vpwr_at_wl_mv vgnd_at_wl_mv",
+              "let vpwr_at_sae_mv = (vdda_sae - vpwr_sae) * 1e3",
+              "let vgnd_at_sae_mv = vgnd_sae * 1e3",
+              "let dl_split_at_sae_mv = split_sae * 1e3",
+              "print t_access_ns vpwr_at_wl_mv vgnd_at_wl_mv vpwr_at_sae_mv vgnd_at_sae_mv",
+              "print dl_split_at_sae_mv short",
               "rusage totiter traniter", ".endc", ".end"]
     return lines
 
@@ -92,9 +117,14 @@ def main():
     relaxed = standby.relax("relax", circuit, standby.rail_ties(CORE, "vdd", "0"), settled)
 
     names = ["op_weak_cells", "op_cell_supply", "op_vpwr", "op_vgnd", "start_weak_cells",
-             "start_vpwr", "start_vgnd", "t_access_ns", "vpwr_at_wl_mv", "vgnd_at_wl_mv"]
+             "start_vpwr", "start_vgnd", "t_access_ns", "vpwr_at_wl_mv", "vgnd_at_wl_mv",
+             "vpwr_at_sae_mv", "vgnd_at_sae_mv", "dl_split_at_sae_mv", "short"]
     names += [f"op_q{bit}" for bit in range(DATA_BITS)]
+    before = standby.child_cpu_seconds()
     found = standby.measure("access", read_deck(circuit, relaxed), names)
+    cpu = standby.child_cpu_seconds() - before
+    if found["short"]:
+        sys.exit("access: the read stopped before its end")
     weak = found["op_weak_cells"] + found["start_weak_cells"]
     if weak:
         sys.exit(f"access: {weak:g} cells below half their cell supply or of the wrong sign")
@@ -110,7 +140,12 @@ def main():
     print(f"vpwr_at_wl_mv = {found['vpwr_at_wl_mv']:.3f}")
     print(f"vgnd_at_wl_mv = {found['vgnd_at_wl_mv']:.3f}")
     print(f"standby_cell_supply_mv = {1e3 * found['op_cell_supply']:.2f}")
-    print(f"cpu_s = {standby.child_cpu_seconds():.1f}")
+    print(f"vpwr_at_sae_mv = {found['vpwr_at_sae_mv']:.3f}")
+    print(f"vgnd_at_sae_mv = {found['vgnd_at_sae_mv']:.3f}")
+    print(f"dl_split_at_sae_mv = {found['dl_split_at_sae_mv']:.2f}")
+
+    # CPU of the read deck (its operating point and transient) over the 50 MHz cycles that it spans
+    print(f"cpu_s_per_cycle = {cpu / (STOP / PERIOD):.2f}")
 
 
 if __name__ == "__main__":

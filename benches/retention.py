@@ -13,8 +13,8 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import standby  # noqa: E402
-from benchgen import (CORE, DATA_BITS, PERIOD, edge_time, includes, macro, read,  # noqa: E402
-                      read_checks, sources, transient)
+from benchgen import (CORE, DATA_BITS, PERIOD, edge_time, includes, macro, openings,  # noqa: E402
+                      read, read_checks, sources, transient)
 from standby import ROWS, rail  # noqa: E402
 
 SELECTS = 4
@@ -64,8 +64,12 @@ def plan_faults(plan, latches):
     return faults
 
 
+def cycles_of(plan):
+    return [read(address) for address, _ in plan]
+
+
 def circuit(plan, supply):
-    return includes() + macro() + [supply] + sources([read(address) for address, _ in plan])
+    return includes() + macro() + [supply] + sources(cycles_of(plan))
 
 
 def read_deck(lines_of_circuit, relaxed, plan, latches, written, stop):
@@ -87,7 +91,7 @@ def read_deck(lines_of_circuit, relaxed, plan, latches, written, stop):
     # the transient solves its own operating point, so its first point is checked again
     lines += ["save v(vbench) " + " ".join(f"v({node})" for node in outputs),
               "save " + " ".join(f"v({node})" for node in standby.storage_nodes(CORE))]
-    lines += transient(stop)
+    lines += transient(stop, openings(cycles_of(plan)))
     lines += standby.hold_checks(CORE, written, "[0]")
     lines += ["let start_weak_cells = weak_cells", "print start_weak_cells"]
     for index, node in enumerate(rails):
@@ -101,11 +105,11 @@ def read_deck(lines_of_circuit, relaxed, plan, latches, written, stop):
     lines += ["let final_point = length(v(vbench)) - 1"]
     lines += standby.hold_checks(CORE, written, "[final_point]")
     lines += ["let end_weak_cells = weak_cells", "let bit_errors = read_errors + end_weak_cells",
-              "print read_errors end_weak_cells bit_errors",
+              "print read_errors end_weak_cells bit_errors short",
               "rusage totiter traniter", ".endc", ".end"]
 
     names = (["op_weak_cells", "op_cell_supply", "start_weak_cells", "read_errors",
-              "end_weak_cells", "bit_errors"]
+              "end_weak_cells", "bit_errors", "short"]
              + [f"{kind}_rail{index}" for index in range(len(rails)) for kind in ("op", "start")]
              + [f"{kind}_q{bit}" for bit in range(DATA_BITS) for kind in ("op", "start")])
     return lines, names
@@ -146,6 +150,8 @@ def main():
     found = standby.measure("retention", lines, names)
     cpu = standby.child_cpu_seconds() - before
 
+    if found["short"]:
+        sys.exit("retention: the reads stopped before their end")
     weak = found["op_weak_cells"] + found["start_weak_cells"]
     if weak:
         sys.exit(f"retention: {weak:g} cells below half their cell supply or of the wrong sign "

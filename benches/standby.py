@@ -16,7 +16,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from benchgen import COLUMNS, DATA_BITS, INPUTS, ROWS, cell_node, includes, macro  # noqa: E402
+from benchgen import (COLUMNS, DATA_BITS, INPUTS, ROWS, cell_node, hold_checks,  # noqa: E402,F401
+                      includes, macro, rail, storage_nodes)
 
 # the ties start at 1 S and end at 1e-20 S, far below the cells' leakage
 DECADES = 20
@@ -165,37 +166,6 @@ def relax(name, circuit, ties, levels, skip=SOURCE_NODES):
               "print rail_start rail_end", ".endc", ".end"]
     run(name, lines)
     return read_levels(f"{name}.txt")
-
-
-def rail(prefix, kind, row):
-    return f"{prefix}.xarray.{kind}{row}"
-
-
-def hold_checks(prefix, written, point=""):
-    """Control lines that count, in weak_cells, every cell whose |Q - QB| is under
-    half its rails or whose sign differs from written(row, column), and keep in
-    cell_supply the least VPWR - VGND. point indexes a sweep, e.g. "[0]"."""
-    lines = ["let weak_cells = 0", "let cell_supply = 10"]
-    for row in range(ROWS):
-        vpwr, vgnd = rail(prefix, "vpwr", row), rail(prefix, "vgnd", row)
-        lines.append(f"let rails = v({vpwr}){point} - v({vgnd}){point}")
-        lines.append("let cell_supply = (rails lt cell_supply) ? rails : cell_supply")
-        for column in range(COLUMNS):
-            q, qb = cell_node(row, column, "q", prefix), cell_node(row, column, "qb", prefix)
-            split = (f"v({q}){point} - v({qb}){point}" if written(row, column)
-                     else f"v({qb}){point} - v({q}){point}")
-            lines.append(f"let weak_cells = weak_cells + (({split}) lt (rails / 2))")
-    return lines
-
-
-def storage_nodes(prefix):
-    """Every storage node and rail of the array, for a save line."""
-    nodes = []
-    for row in range(ROWS):
-        nodes += [rail(prefix, "vpwr", row), rail(prefix, "vgnd", row)]
-        for column in range(COLUMNS):
-            nodes += [cell_node(row, column, "q", prefix), cell_node(row, column, "qb", prefix)]
-    return nodes
 
 
 def checkerboard(row, column):

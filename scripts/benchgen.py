@@ -170,6 +170,37 @@ def cell_node(row, column, node, prefix=CORE):
     return f"{prefix}.xarray.xrow{row}.xcell{column}.{node}"
 
 
+def rail(prefix, kind, row):
+    return f"{prefix}.xarray.{kind}{row}"
+
+
+def hold_checks(prefix, written, point=""):
+    """Control lines that count, in weak_cells, every cell whose |Q - QB| is under
+    half its rails or whose sign differs from written(row, column), and keep in
+    cell_supply the least VPWR - VGND. point indexes a sweep, e.g. "[0]"."""
+    lines = ["let weak_cells = 0", "let cell_supply = 10"]
+    for row in range(ROWS):
+        vpwr, vgnd = rail(prefix, "vpwr", row), rail(prefix, "vgnd", row)
+        lines.append(f"let rails = v({vpwr}){point} - v({vgnd}){point}")
+        lines.append("let cell_supply = (rails lt cell_supply) ? rails : cell_supply")
+        for column in range(COLUMNS):
+            q, qb = cell_node(row, column, "q", prefix), cell_node(row, column, "qb", prefix)
+            split = (f"v({q}){point} - v({qb}){point}" if written(row, column)
+                     else f"v({qb}){point} - v({q}){point}")
+            lines.append(f"let weak_cells = weak_cells + (({split}) lt (rails / 2))")
+    return lines
+
+
+def storage_nodes(prefix):
+    """Every storage node and rail of the array, for a save line."""
+    nodes = []
+    for row in range(ROWS):
+        nodes += [rail(prefix, "vpwr", row), rail(prefix, "vgnd", row)]
+        for column in range(COLUMNS):
+            nodes += [cell_node(row, column, "q", prefix), cell_node(row, column, "qb", prefix)]
+    return nodes
+
+
 def held_cells(holds_one, prefix=CORE):
     """.ic lines that start every cell at full levels, Q high where holds_one(row, column).
 
@@ -201,21 +232,74 @@ def opposite_to_first_writes(cycles):
     return holds_one
 
 
-# A row that opens from standby gave a NaN iterate on a large step and no smaller
-# step recovered, so macro transients use KLU and a step limit. 100 ps still stopped
-# the function bench at sf and fs and retention at 0.95 V; 50 ps carried them through.
-MAX_STEP = 0.05
+# Where a row opens from standby (its rails recovering, its wordline rising) a large step
+# gave a NaN Newton iterate that no smaller step recovered from. The step is held to
+# OPENING_STEP over OPENING (ns after each edge that opens a row), where 100 ps still
+# stopped the function bench at sf and fs and retention at 0.95 V, and is left to the
+# circuit's edges elsewhere.
+OPENING_STEP = 0.05
+OPENING = (0.3, 5.0)
 SOLVER = ".option klu"
 
 
-def transient(stop):
-    return [f"tran 1n {stop:g}n 0 {MAX_STEP:g}n", "rusage time"]
+def openings(cycles):
+    """Edge times (ns) of the cycles that open a row."""
+    return [edge_time(index) for index, cycle in enumerate(cycles) if cycle.ce]
+
+
+def transient(stop, edges):
+    """Control lines of a transient to stop (ns) with the step held to OPENING_STEP only
+    after each edge in edges.
+
+    ngspice has no maximum step by window. Its maximum step is tstep unless the variable
+    nostepsizelimit is set, and it reads the variable again on every resume, so the run
+    pauses at each end of a window and resumes with the variable cleared or set. A
+    'stop when time = t' can miss its point by rounding, so each pause is a 'ge'
+    condition, deleted once met. short counts the pauses, and the end, that a stopped run
+    never reached.
+    """
+    pauses = []
+    for edge in edges:
+        pauses += [edge + OPENING[0], edge + OPENING[1]]
+    pauses = [time for time in pauses if time < stop]
+    assert all(first < second for first, second in zip(pauses, pauses[1:]))
+    assert OPENING_STEP < stop / 50
+    if not pauses:
+        return [f"tran {OPENING_STEP:g}n {stop:g}n",
+                f"let short = time[length(time) - 1] lt {stop:g}e-9 - 1e-12", "rusage time traniter"]
+
+    # the list goes in the const plot, which an earlier op or the transient's own plot
+    # cannot hide
+    lines = ["setplot const",
+             "compose pauses values " + " ".join(f"{time:g}e-9" for time in pauses),
+             "let next = pauses[0]", "stop when time ge $&next",
+             "set nostepsizelimit", f"tran {OPENING_STEP:g}n {stop:g}n",
+             "let pause = 0", "let short = 0",
+             "while pause lt length(pauses)",
+             "  let short = short + (time[length(time) - 1] lt next - 1e-12)",
+             "  delete all",
+             "  if pause % 2 eq 0",
+             "    unset nostepsizelimit",
+             "  else",
+             "    set nostepsizelimit",
+             "  end",
+             "  let pause = pause + 1",
+             "  if pause lt length(pauses)",
+             "    let next = pauses[pause]",
+             "    stop when time ge $&next",
+             "  end",
+             "  resume",
+             "end",
+             "let short = short + (pause lt length(pauses))",
+             f"let short = short + (time[length(time) - 1] lt {stop:g}e-9 - 1e-12)",
+             "rusage time traniter"]
+    return lines
 
 
 def figures(stop, cycles, names):
     """Echo the figures, and the cycle count that cpu_post reads, only for a run that
     reached its end, since an aborted transient leaves them unmeasured."""
-    lines = [f"if time[length(time) - 1] ge {stop * 0.999:g}e-9",
+    lines = [f"if time[length(time) - 1] ge {stop * 0.999:g}e-9 and short eq 0",
              f"  echo \"bench_cycles = {cycles}\""]
     lines += [f"  echo \"{name} = $&{name}\"" for name in names]
     return lines + ["end"]

@@ -6,9 +6,9 @@ import sys
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchgen import (ROWS, SOLVER, edge_time, figures, held_cells, idle, includes,  # noqa: E402
-                      macro, opposite_to_first_writes, read, read_checks, sources, transient,
-                      word, write)
+from benchgen import (CORE, ROWS, SOLVER, edge_time, figures, held_cells,  # noqa: E402
+                      hold_checks, idle, includes, macro, openings, opposite_to_first_writes,
+                      read, read_checks, sources, storage_nodes, transient, word, write)
 
 ONES, ZEROS, ODD, EVEN = 0b1111, 0b0000, 0b0101, 0b1010
 
@@ -28,57 +28,113 @@ def row_data(row):
     return ODD if row % 2 == 0 else EVEN
 
 
+def checkerboard():
+    """(address, word) of the physical checkerboard, in which the cell at row r and column c
+    holds (r + c) mod 2, so every bit of a word is alike. Each row runs its selects in an
+    order that makes every word the complement of the one before."""
+    writes = []
+    for row in range(ROWS):
+        for select in ((0, 1, 2, 3) if row % 2 == 0 else (1, 0, 3, 2)):
+            writes.append((word(row, select), ONES if (row + select) % 2 else ZEROS))
+    return writes
+
+
+def read_order(memory, addresses):
+    """The addresses grouped by complementary pairs of words and alternating inside each
+    pair, so that each read returns the complement of the one before except where the
+    pair changes."""
+    pairs = {}
+    for address in addresses:
+        pairs.setdefault(min(memory[address], memory[address] ^ ONES), []).append(address)
+    order = []
+    for key in sorted(pairs):
+        first = [address for address in pairs[key] if memory[address] == key]
+        second = [address for address in pairs[key] if memory[address] != key]
+        if len(second) > len(first):
+            first, second = second, first
+        for index, address in enumerate(first):
+            order.append(address)
+            if index < len(second):
+                order.append(second[index])
+    return order
+
+
 def plan():
     cycles = [idle(rst_n=0)]
     memory = {}
 
+    for address, data in checkerboard():
+        cycles.append(write(address, data))
+        memory[address] = data
+
+    selected = set()
     for row in WRITE_ROWS:
         address = word(row, COLUMN[row])
         cycles.append(write(address, row_data(row)))
         memory[address] = row_data(row)
+        selected.add(address)
 
-    # the other three words of row 0, so that all four hold distinct data
-    spare = [data for data in (ZEROS, ODD, EVEN, ONES) if data != memory[word(0, COLUMN[0])]]
-    for column, data in zip((c for c in range(4) if c != COLUMN[0]), spare):
+    # The other three words of row 0 take 0101, 1010 and 0000, so that all four hold
+    # distinct data; the interrupted write below turns the 0000 into 1111.
+    spare = dict(zip((c for c in range(4) if c != COLUMN[0]), (ODD, EVEN, ZEROS)))
+    for column, data in spare.items():
         cycles.append(write(word(0, column), data))
         memory[word(0, column)] = data
+        selected.add(word(0, column))
     assert sorted(memory[word(0, c)] for c in range(4)) == sorted({ZEROS, ONES, ODD, EVEN})
 
     # a write to word 3 interrupted by the reset, and a write on the reset edge that must not happen
     interrupted = len(cycles)
     target = word(0, 3)
-    cycles.append(write(target, memory[target] ^ 0b1111))
-    memory[target] ^= 0b1111
-    cycles.append(write(word(0, 1), memory[word(0, 1)] ^ 0b1111, rst_n=0))
+    cycles.append(write(target, memory[target] ^ ONES))
+    memory[target] ^= ONES
+    cycles.append(write(word(0, 1), memory[word(0, 1)] ^ ONES, rst_n=0))
     reset = {"RST_N": [(edge_time(interrupted) + 2.5, 0,
                         f"{edge_time(interrupted):g} + {RESET_DELAY}")]}
 
     # the reset row counts the reads of row 0, whose words the reset could touch
     reads = []
-    for address in sorted(memory):
+    for address in read_order(memory, selected):
         counters = ["bit_errors"] + ["reset_bit_errors"] * (address // 4 == 0)
         reads.append((len(cycles), memory[address], counters))
         cycles.append(read(address))
-    return cycles, reads, reset
+    return cycles, reads, reset, memory
 
 
-def check_plan(cycles):
-    writes = [c for c in cycles if c.ce and c.we and c.rst_n][:ROWS]
-    for first, second in zip(writes, writes[1:]):
+def check_plan(cycles, reads, memory):
+    writes = [c for c in cycles if c.ce and c.we and c.rst_n]
+    board = writes[:len(checkerboard())]
+    assert sorted(c.address for c in board) == list(range(4 * ROWS))
+    for first, second in zip(writes, writes[1:len(board) + 1]):
+        assert first.data ^ second.data == ONES
+
+    selects = writes[len(board):len(board) + ROWS]
+    for first, second in zip(selects, selects[1:]):
         assert first.address // 4 != second.address // 4 and first.address % 4 != second.address % 4
-    rows = {c.address // 4 for c in writes}
-    columns = {c.address % 4 for c in writes}
-    data = {c.data for c in writes}
-    assert rows == set(range(ROWS)) and columns == set(range(4))
-    assert data == {ZEROS, ONES, ODD, EVEN}
+    assert {c.address // 4 for c in selects} == set(range(ROWS))
+    assert {c.address % 4 for c in selects} == set(range(4))
+    assert {c.data for c in selects} == {ZEROS, ONES, ODD, EVEN}
+
+    # one read of the previous word's complement short of alternating everywhere
+    words = [expected for _, expected, _ in reads]
+    unlike = sum(first ^ second != ONES for first, second in zip(words, words[1:]))
+    assert unlike <= 1 and len(set(words)) == 4
+    assert set(memory) == set(range(4 * ROWS))
+
+
+def written(memory):
+    """holds_one of the last word written into each cell."""
+    def holds_one(row, column):
+        return bool((memory[word(row, column % 4)] >> (column // 4)) & 1)
+    return holds_one
 
 
 def main():
-    cycles, reads, reset = plan()
-    check_plan(cycles)
+    cycles, reads, reset, memory = plan()
+    check_plan(cycles, reads, memory)
     last = len(cycles) - 1
     stop = edge_time(last) + SELECT_CHECK + 1.0
-    selects = " ".join(f"v(xm.xcore.sel{row})" for row in range(ROWS))
+    selects = " ".join(f"v({CORE}.sel{row})" for row in range(ROWS))
 
     out = ["* function: writes and reads through the ports at 50 MHz, generated by scripts/gen_function.py"]
     out += includes()
@@ -88,15 +144,23 @@ def main():
     out += sources(cycles, park_high=True, extra=reset)
     out += held_cells(opposite_to_first_writes(cycles))
     out += [".control", "set num_threads=1",
-            "save v(vbench) v(q0) v(q1) v(q2) v(q3) " + selects]
-    out += transient(stop)
+            "save v(vbench) v(q0) v(q1) v(q2) v(q3) " + selects,
+            "save " + " ".join(f"v({node})" for node in storage_nodes(CORE))]
+    out += transient(stop, openings(cycles))
     out += read_checks(reads, ["bit_errors", "reset_bit_errors"])
+
+    # every cell against the last word written into it
+    out += ["let final_point = length(time) - 1"]
+    out += hold_checks(CORE, written(memory), "[final_point]")
+    out += ["let cell_errors = weak_cells", "let bit_errors = bit_errors + cell_errors"]
+
     out.append("let rows_selected = 0")
     at = edge_time(last) + SELECT_CHECK
     for row in range(ROWS):
-        out.append(f"meas tran sel{row} find v(xm.xcore.sel{row}) at={at:g}n")
+        out.append(f"meas tran sel{row} find v({CORE}.sel{row}) at={at:g}n")
         out.append(f"let rows_selected = rows_selected + (sel{row} gt half)")
-    out += figures(stop, len(cycles), ["bit_errors", "reset_bit_errors", "rows_selected"])
+    out += figures(stop, len(cycles), ["bit_errors", "cell_errors", "reset_bit_errors",
+                                       "rows_selected"])
     out += [".endc", ".end"]
     print("\n".join(out))
     print(f"{len(cycles)} cycles, {len(reads)} reads, {stop:g} ns", file=sys.stderr)

@@ -7,8 +7,8 @@ import sys
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from benchgen import (DATA_BITS, INPUTS, PERIOD, SOLVER, edge_time, figures,  # noqa: E402
-                      held_cells, idle, includes, macro, opposite_to_first_writes, read,
-                      read_checks, sources, transient, word, write)
+                      held_cells, idle, includes, macro, openings, opposite_to_first_writes,
+                      read, read_checks, sources, transient, word, write)
 
 WARM_UP = 4
 MEASURED = 10
@@ -67,7 +67,7 @@ def main():
     out += held_cells(opposite_to_first_writes(cycles))
     out += [".control", "set num_threads=1",
             "save vdd#branch v(vdd) v(vbench) v(q0) v(q1) v(q2) v(q3) " + " ".join(probes)]
-    out += transient(stop)
+    out += transient(stop, openings(cycles))
     out += read_checks(reads, ["read_errors"])
 
     # macro supply
