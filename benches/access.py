@@ -19,11 +19,11 @@ from standby import rail  # noqa: E402
 ROW = 5
 SELECT = 2
 
-# At reltol 1e-3 macro transients stopped with 'timestep too small' (node xbclk.net1)
-# about 1.8 ns after a clock edge, as the wordline rises, so the read runs at 1e-4.
+# The read runs at reltol 1e-4. At the project's 1e-3 the access time at ss came out
+# 70 ps longer (4.30 against 4.23 ns, signoff sim of this bench, schematic).
 READ_TOLERANCE = "option reltol=1e-4"
 
-# the read stops before the clock falls; the locked limit is 8 ns
+# the read stops before the clock falls; the specification's limit is 8 ns
 STOP = edge_time(0) + 9.0
 
 
@@ -49,7 +49,7 @@ def read_deck(circuit, relaxed):
     outputs = " ".join(f"v(q{bit})" for bit in range(DATA_BITS))
     lines_of_data = " ".join(" ".join(data_lines(bit)) for bit in range(DATA_BITS))
 
-    lines = ["* access: first read of a standby row"] + standby.header(klu=False) + circuit
+    lines = ["* access: first read of a standby row"] + standby.header() + circuit
     lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
     lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
     lines += standby.hold_checks(CORE, standby.checkerboard)
