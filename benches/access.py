@@ -101,7 +101,7 @@ def read_deck(circuit, relaxed):
               "let dl_split_at_sae_mv = split_sae * 1e3",
               "print t_access_ns vpwr_at_wl_mv vgnd_at_wl_mv vpwr_at_sae_mv vgnd_at_sae_mv",
               "print dl_split_at_sae_mv short",
-              "rusage totiter traniter", ".endc", ".end"]
+              "rusage totiter", ".endc", ".end"]
     return lines
 
 

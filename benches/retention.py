@@ -106,7 +106,7 @@ def read_deck(lines_of_circuit, relaxed, plan, latches, written, stop):
     lines += standby.hold_checks(CORE, written, "[final_point]")
     lines += ["let end_weak_cells = weak_cells", "let bit_errors = read_errors + end_weak_cells",
               "print read_errors end_weak_cells bit_errors short",
-              "rusage totiter traniter", ".endc", ".end"]
+              "rusage totiter", ".endc", ".end"]
 
     names = (["op_weak_cells", "op_cell_supply", "start_weak_cells", "read_errors",
               "end_weak_cells", "bit_errors", "short"]
