@@ -30,7 +30,7 @@ Whole runs with `signoff sim` on the schematic, one corner each, with up to 8 ot
 | function, 105 cycles | ss | to the end, 0 bit errors | 889 | 17.3 s |
 | function, 105 cycles | ff | to the end, 0 bit errors | 765 | 15.0 s |
 | function, 105 cycles | sf | to the end, 0 bit errors | 693 | 13.6 s |
-| function, 105 cycles | fs | to the end, 0 bit errors | 745 | 14.2 s |
+| function, 105 cycles | fs | to the end, 0 bit errors | 745 | 14.6 s |
 | retention, pattern 0, standby at 0.95 V | tt, 1.2 V | to the end, 0 bit errors | 733 | 15.1 s |
 | retention, pattern 1, standby at 0.95 V | tt, 1.2 V | to the end, 0 bit errors | 740 | 15.7 s |
 | retention, pattern 0 | ss, 1.08 V | to the end, 0 bit errors | 909 | 17.6 s |
