@@ -32,6 +32,11 @@ SETTLE = 1.0
 # the access bench does.
 READ_TOLERANCE = "option reltol=1e-4"
 
+# The search steps address this row, which has no instance, because opening row 0
+# again under the forced data lines stopped two sf samples with 'timestep too small'
+# on VPWR even at reltol 1e-4.
+SEARCH_ROW = 1
+
 # offset search: the split runs from -RANGE to +RANGE in STEPS halvings, 0.8 mV apart
 RANGE = 0.1
 STEPS = 8
@@ -45,8 +50,8 @@ def bus(name, count=COLUMNS):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
-def address_bits():
-    address = 4 * ROW + SELECT
+def address_bits(row=ROW):
+    address = 4 * row + SELECT
     return [(address >> bit) & 1 for bit in range(ADDRESS_BITS)]
 
 
@@ -97,8 +102,11 @@ def circuit(clock=True):
               "XBCLK clk in_clk vbench 0 sg13g2_buf_1",
               "XBCEQ ceq in_ceq vbench 0 sg13g2_buf_1",
               "XBWEQ weq in_weq vbench 0 sg13g2_buf_1"]
-    for bit, value in enumerate(address_bits()):
-        level = "{vdd}" if value else "0"
+    for bit, (read, search) in enumerate(zip(address_bits(), address_bits(SEARCH_ROW))):
+        if read == search:
+            level = "{vdd}" if read else "0"
+        else:
+            level = "{vdd * search}" if search else "{vdd * (1 - search)}"
         lines.append(f"VA{bit} in_a{bit} 0 {level}")
         lines.append(f"XBA{bit} a{bit} in_a{bit} vbench 0 sg13g2_buf_1")
     for bit in range(DATA_BITS):
@@ -107,7 +115,7 @@ def circuit(clock=True):
         lines.append(f"XL{bit} load{bit} loadb{bit} 0 q{bit} vbench vbench 0 sg13g2_dfrbp_1")
 
     # the split is forced as in the offset bench: shift - range, never a negative parameter
-    lines += [f".param shift={RANGE:g} force=1e17",
+    lines += [f".param shift={RANGE:g} force=1e17 search=0",
               f".param low_dl={{max({RANGE:g} - shift, 0)}}",
               f".param low_dlb={{max(shift - {RANGE:g}, 0)}}",
               "VFDL fdl 0 {vdd - low_dl}",
@@ -200,9 +208,11 @@ def read_deck(relaxed):
               "set sample_at = \"$&sample_at\"",
               "set search_stop = \"$&search_stop\"",
 
-              # every search step runs the same read with DL0 and DLB0 held through
-              # 1 ohm; set variables carry the bounds past destroy
+              # every search step repeats the access with DL0 and DLB0 held through
+              # 1 ohm and the address on a row that the bench leaves out, so that no
+              # row opens; set variables carry the bounds past destroy
               "alterparam force = 1",
+              "alterparam search = 1",
               f"set lower = -{RANGE:g}",
               f"set upper = {RANGE:g}",
               "set steps = 0",
