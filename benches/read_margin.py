@@ -19,8 +19,6 @@ SELECT = 1
 COLUMN = SELECT
 OTHER_ROWS = 15
 
-# bitline wire of one row, as in row_wires
-ROW_WIRE_FF = 0.36
 
 # the read starts at CLK; Q is taken 1 ns after SAE, and the search steps stop there
 CLOCK_EDGE = 1.0
@@ -42,6 +40,31 @@ RANGE = 0.1
 STEPS = 8
 
 
+def bitline_wire_ff(column=COLUMN):
+    """Wire capacitance of one bitline across one row, summed from the extracted row."""
+    total = 0.0
+    inside = False
+    scale = {"a": 1e-3, "f": 1.0, "p": 1e3}
+    with open(os.environ["SIGNOFF_NETLIST"]) as netlist:
+        for line in netlist:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                inside = words[1] == "row"
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0] in "cC" and f"BL{column}" in words[1:3]:
+                value = words[3].lower()
+                if value[-1] in scale:
+                    total += float(value[:-1]) * scale[value[-1]]
+                else:
+                    total += float(value) * 1e15
+    if total <= 0:
+        sys.exit(f"read_margin: no wire capacitance on BL{column} in the extracted row")
+    return total
+
+
 def holds_one(column, row=ROW):
     return (row + column) % 2 == 1
 
@@ -57,19 +80,18 @@ def address_bits(row=ROW):
 
 def circuit(clock=True):
     """The column between its bench buffers; the clock stays low unless clock is set."""
-    lines = [".include $ROOT/spice/row.spice",
-             ".include $ROOT/spice/array.spice",
+    lines = [".include $ROOT/build/cells/bitcell.spice",
              ".include $ROOT/spice/decoder.spice",
              ".include $ROOT/spice/column.spice",
              ".include " + STDCELL_SPICE]
 
-    lines += [f"XROW sel0 {bus('bl')} {bus('blb')} wl vpwr vgnd vdda vdd 0 row",
-              f"XWIRES {bus('bl')} {bus('blb')} wl vpwr vgnd 0 row_wires"]
+    lines.append(f"XROW sel0 {bus('bl')} {bus('blb')} wl vpwr vgnd vdda vdd 0 row")
 
     # the other rows stand by with the opposite data on the read column, whose
     # access devices then leak against the bitline that must stay high; their
-    # cells sit on full rails, which leak more than their standby rails would
-    load = f"{OTHER_ROWS * ROW_WIRE_FF:.3g}f"
+    # cells sit on full rails, which leak more than their standby rails would. They are
+    # schematic bitcells, with each row's bitline wire from the extracted row beside them.
+    load = f"{OTHER_ROWS * bitline_wire_ff():.4g}f"
     for column in range(COLUMNS):
         lines.append(f"CBL{column} bl{column} 0 {load}")
         lines.append(f"CBLB{column} blb{column} 0 {load}")
@@ -130,7 +152,7 @@ def cell_pairs():
     pairs = []
     for column in range(COLUMNS):
         high, low = ("q", "qb") if holds_one(column) else ("qb", "q")
-        pairs.append((f"xrow.xcell{column}.{high}", f"xrow.xcell{column}.{low}"))
+        pairs.append((f"xrow.xcell{column}_{high}", f"xrow.xcell{column}_{low}"))
     for row in range(1, OTHER_ROWS + 1):
         pairs.append((f"xidle{row}.qb", f"xidle{row}.q"))
     return pairs
@@ -140,7 +162,7 @@ def start_levels(vdd):
     # the row starts deselected with its bitlines precharged, so that no wordline
     # pulse at power-up writes the bitlines' start levels into its cells
     levels = {"vpwr": vdd, "vgnd": 0.0, "sel0": 0.0, "wl": 0.0, "xrow.selb": vdd,
-              "xrow.xdriver.seld": 0.0, "xrow.xdriver.wlb": vdd}
+              "xrow.xdriver_seld": 0.0, "xrow.xdriver_wlb": vdd}
     for column in range(COLUMNS):
         levels[f"bl{column}"] = vdd
         levels[f"blb{column}"] = vdd

@@ -20,7 +20,7 @@ PORTS = [("ipin", "CLK"), ("ipin", "CEQ"), ("ipin", "WEQ"), ("opin", "ACC"),
 
 # stacked minimum stages in each delay
 MARGIN_STAGES = 2
-BITLINE_STAGES = 4
+BITLINE_STAGES = 12
 SENSE_STAGES = 4
 
 devices = []

@@ -2,6 +2,8 @@ import importlib.util
 import pathlib
 import re
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -13,6 +15,22 @@ def load_bench():
 
 
 bench = load_bench()
+
+
+@pytest.fixture(autouse=True)
+def extracted_row(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "tests" / "cases" / "extracted_row.spice"))
+
+
+def test_bitline_wire_sums_the_row_capacitors_of_that_bitline_only():
+    # 15 aF + 0.25 fF + 500 aF; BLB1, BL0 and the other subcircuit are left out
+    assert bench.bitline_wire_ff(1) == pytest.approx(0.765)
+    assert bench.bitline_wire_ff(0) == pytest.approx(4.0)
+
+
+def test_bitline_wire_missing_fails():
+    with pytest.raises(SystemExit):
+        bench.bitline_wire_ff(7)
 
 
 def test_address_selects_row_and_column_of_the_read_cell():
