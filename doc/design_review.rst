@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reading and hand calculation, against the specification, the architecture and the locked limits. A second review of the plan added three cases (C1 to C3). Each finding below gives the failing case, its severity, the fix and the test or run that covers it. Where a run is named, its figures are in the README's table of results. The review of the first cut added R12 to R23. R12, R13, R14, R15 and R17 are repaired here; the others (R16 and R18 to R23) belong to the corner and layout stage and are not in this table yet.
+The plan was reviewed before design work began, by reading and hand calculation, against the specification, the architecture and the locked limits. A second review of the plan added three cases (C1 to C3). Each finding below gives the failing case, its severity, the fix and the test or run that covers it. Where a run is named, its figures are in the README's table of results. The review of the first cut added R12 to R19, and a review of the revised plan added R20 to R23.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,8 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - R12
      - Function bench at tt. The macro's operating point from scratch put all 256 cells at Q = QB, and the transient stopped with a NaN iterate at every node 1.6 to 2 ns after the edge that opened a row from standby. A 1 Tohm shunt on every node only moved the stop, and it changed the circuit.
      - serious
-     - Every macro transient starts with each cell holding a level (.ic on every Q and QB through the operating point), uses KLU and limits the step to 50 ps; 100 ps still let the function bench stop at sf and fs and retention at 0.95 V. No deck carries a node shunt.
-     - function_tt and function: all five function runs, the 22 retention runs and the power run went to their end in CI
+     - Every macro transient starts with each cell holding a level (.ic on every Q and QB through the operating point) and uses KLU. The step is held to 50 ps from 0.3 to 5.0 ns after every edge that opens a row and left to the circuit's edges elsewhere, by pausing the transient at each end of that window and resuming with the variable nostepsizelimit cleared or set. 100 ps in the window still let the function bench stop at sf and fs and retention at 0.95 V. No deck carries a node shunt, and a bench prints no figure unless it reached every pause and its end.
+     - function_tt and function at every corner, retention, power and access in CI, each printing cpu_s_per_cycle
    * - R13
      - Retention reads in address order with the checkerboard. At addresses 4 and 8 to 60 the expected word equals the one before, so a read that leaves Q unchanged counted as right.
      - serious
@@ -102,8 +102,43 @@ The plan was reviewed before design work began, by reading and hand calculation,
      - serious
      - Retention starts from the standby operating point of the written pattern, solved with every cell started at its written level, and reads one word of each row: 16 reads, about 16 cycles. It runs whole in CI at every corner, both supply ends and both patterns, and the two 0.95 V stretch runs.
      - retention in the CI run, whose wall time is in the README
+   * - R16
+     - Read SNM at ff, 125 C, 1.32 V. The swept cell shared the row's live rails, which moved with the cell's own current during the sweep, so the margin read 5.3 mV high.
+     - degrades margin
+     - Both sweeps hold VPWR and VGND at their operating-point values by bench sources, as in hold_snm.
+     - read_snm_mean and read_snm_sigma
    * - R17
      - Power bench at tt, 1.2 V. The read returned a word that was never written, so Q never toggled, and the bench drivers' charge of the input pins was left out unsaid.
      - serious
      - Write and read alternate between two rows with opposite data, every read returns a word written earlier with data opposite to the read before, and the power that the drivers spend on the input pins is printed beside the macro's.
      - power (read_errors, p_active_uw, p_input_pins_uw)
+   * - R18
+     - ss, -40 C, 1.08 V. The cell current fell from 29.8 uA to 6 uA with VGND at 0.25 V during the read, while the sense amplifier's offset was judged at tt only, against an assumed split.
+     - serious
+     - The access bench prints VPWR and VGND at WL rise and at SAE and the data-line split at SAE at every corner, with Q on a flip-flop input. senseamp_offset runs at every corner. The extracted row's bitlines carry about three times the estimated wire load, and the split at SAE at ss fell to 48 mV, so the bitline margin in timing went from 4 to 12 stacked stages.
+     - access, senseamp_offset_sigma, read_margin
+   * - R19
+     - sf, 125 C, 1.08 V. The leakage ratio was 3.09, with the extracted row's junctions still to come.
+     - serious
+     - The ratio is aimed at 3.3. The VPWR-side head clamp diode went from 0.2 to 0.15 um and the wordline pull-up stack from 0.5 to 0.3 um (3.34 at sf on the schematic). On the extracted row the ratio at sf is 3.26, above the limit of 3 and short of the 3.3 aim; both diodes at 0.15 um would leave the hold margin at ss, -40 C below 40 mV.
+     - leakage at every corner
+   * - R20
+     - The function bench took 1,010 to 1,280 Newton iterations a cycle (about 20 s), so 22 retention runs of 130 cycles and 5 function runs would take three hours of CI or more.
+     - serious
+     - Retention starts from the standby operating point of the written pattern and reads one word of each row (18 cycles). The function bench writes the checkerboard through the ports into all 64 words at every corner and compares every cell with the last word written into it. Faults aim at short benches, and every macro bench prints its CPU per cycle.
+     - function, retention, and CI's wall time in the README
+   * - R21
+     - ss, -40 C, 1.08 V, first read of a standby row. The access device has 0.13 to 0.2 V of overdrive with VGND lifted, so the cell's own mismatch spreads the split at SAE by a fifth or more, which the offset criterion left out.
+     - serious
+     - The read_margin bench reads one column (the row's cell on its read VGND, the bitline and data-line loads, the column mux, the sense amplifier and the timing block) with mismatch in every device and prints the split at SAE less the sense amplifier's offset in the same sample. Project rows hold its mean minus 4 sigma above zero.
+     - read_margin_mean, read_margin_sigma and their goal, at every corner
+   * - R22
+     - ss, -40 C, 1.08 V hold_snm once bitcell leaves the cell list. The deck either stops on an unknown subcircuit or carries its own bitcell and judges the schematic.
+     - serious
+     - Both SNM benches instantiate the extracted row, hold its VPWR and VGND at their operating-point values and force the swept cell's Q and QB by their extracted names (xrow.xcell1_q and xrow.xcell1_qb), which are labelled in the row's top cell.
+     - hold_snm and read_snm on the extracted row
+   * - R23
+     - sf and fs at 125 C. A 1 um head switch gains only 0.06 of the ratio at sf and leaves VPWR 17.5 mV short at wordline rise at fs.
+     - serious
+     - The head switch keeps its 1.5 um stack and the ratio is raised at the head clamp (R19). With the extracted row at fs, VPWR is within 0.6 mV and VGND within 4.7 mV of their supplies at wordline rise, so the hold-back is unchanged.
+     - leakage at sf, access at fs
