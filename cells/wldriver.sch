@@ -30,7 +30,8 @@ T {on in standby, so a stack
 would only add gate leakage} 120 200 0 0 0.2 0.2 {}
 T {4 um gate load, its channel off in
 standby: delay and no standby current,
-1.3 ns from SEL to WL at ss, -40 C} 360 -20 0 0 0.2 0.2 {}
+1.3 ns from SEL to WL at ss, -40 C on
+the first-cut schematic} 360 -20 0 0 0.2 0.2 {}
 T {nand2 of SEL and delayed SEL} 480 -400 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 500 -200 0 0 {name=MNPA model=sg13_lv_pmos spiceprefix=X w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {sym/pfet.sym} 640 -200 0 1 {name=MNPB model=sg13_lv_pmos spiceprefix=X w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
