@@ -236,9 +236,11 @@ def opposite_to_first_writes(cycles):
 # gave a NaN Newton iterate that no smaller step recovered from. The step is held to
 # OPENING_STEP over OPENING (ns after each edge that opens a row), where 100 ps still
 # stopped the function bench at sf and fs and retention at 0.95 V, and is left to the
-# circuit's edges elsewhere.
+# circuit's edges elsewhere. The window covers the whole pulse: with the longer bitline
+# margin the pulse ends about 5.5 ns after the edge at ss, and a window that closed at
+# 5.0 ns let the function bench stop there.
 OPENING_STEP = 0.05
-OPENING = (0.3, 5.0)
+OPENING = (0.3, 7.5)
 SOLVER = ".option klu"
 
 

@@ -42,3 +42,7 @@ Whole runs with `signoff sim` on the schematic, one corner each, with up to 8 ot
 The access bench reads at reltol 1e-4 and now uses KLU like the other macro benches, which took its CPU from 69.9 s to 55.9 s with the same figures within 3 ps and 0.5 mV.
 
 A cycle still takes 690 to 910 iterations and 14 to 18 s of CPU, more than the 12 s a cycle that the CPU budget assumes. Most of it is in the window, where each 50 ps step takes about five iterations.
+
+## The window after the longer bitline margin
+
+With the bitline margin at 12 stages (see the note on the extracted row's bitline split), the pulse at ss ends about 5.5 ns after the edge. The function bench at ss on the extracted row then stopped with 'timestep too small' at 35.5 ns, 0.5 ns after the 0.3 to 5.0 ns window of the first write closed, at a node of the input registers. The window now runs from 0.3 to 7.5 ns, so that it covers the whole pulse, the wordline's fall and the precharge at every corner.
