@@ -65,8 +65,11 @@ def main():
     out.append("VDD vdd 0 {vdd}")
     out += sources(cycles)
     out += held_cells(opposite_to_first_writes(cycles))
+    # At reltol 1e-3 the run stopped with 'timestep too small' 3.1 ns after the edge of its
+    # last read at tt, inside the 50 ps window, so the power run tightens it as access does.
     out += [".control", "set num_threads=1",
-            "save vdd#branch v(vdd) v(vbench) v(q0) v(q1) v(q2) v(q3) " + " ".join(probes)]
+            "save vdd#branch v(vdd) v(vbench) v(q0) v(q1) v(q2) v(q3) " + " ".join(probes),
+            "option reltol=1e-4"]
     out += transient(stop, openings(cycles))
     out += read_checks(reads, ["read_errors"])
 

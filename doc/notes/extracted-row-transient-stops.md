@@ -1,0 +1,12 @@
+# Macro transients stopping on the extracted row
+
+The CI run of df88ee5 on 2026-12-25 (extracted row in all 16 places, bitline margin of 12 stages, 50 ps step from 0.3 to 7.5 ns after every edge that starts an access, reltol 1e-3, KLU) ran the function bench to its end with no error at tt, sf and fs, and 21 of the 22 retention runs with no bit error. Four macro transients stopped with 'timestep too small', each with a Newton iterate that ngspice blamed on a node of the bench's clock buffer or on CLK:
+
+| bench | corner | stopped at | after the edge | step limit there |
+|---|---|---|---|---|
+| function | ss | 1380.67 ns | 10.67 ns, 0.67 ns after CLK fell | circuit's edges |
+| function | ff | 1972.33 ns | 2.33 ns | 50 ps |
+| retention, pattern 0, 1.08 V | ss | 135.11 ns | 5.11 ns | 50 ps |
+| power | tt | 233.14 ns | 3.14 ns | 50 ps |
+
+The same benches on the schematic row, with a bitline margin of 4 stages and the window closing at 5.0 ns, had run to their end at every corner (see the note on the step window), so the stops are not a matter of the window alone: three of the four fell where the step was already held to 50 ps. The access bench, which reads at reltol 1e-4, never stopped. The power bench now runs at reltol 1e-4 too, at about twice the CPU per cycle. The function bench cannot take that cost within CI's time, so a cure for the function and retention runs at ss and ff is still to be found.
