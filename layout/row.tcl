@@ -425,7 +425,7 @@ for {set j 0} {$j < 16} {incr j} {
     foreach {name x} [list Q $q QB $qb] {
         r m1 $x 1.80 [expr {$x + 0.16}] 1.96
         box [format %.3fum $x] 1.80um [format %.3fum [expr {$x + 0.16}]] 1.96um
-        label XCELL$j/$name c m1
+        label XCELL${j}_$name c m1
     }
 }
 
