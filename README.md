@@ -10,37 +10,40 @@ tisane-sram is a 256-bit retention SRAM macro for IHP SG13G2, organised as 64 wo
         v                                                        v
      decoder --SEL[15:0]--> array: 16 x row --BL/BLB[15:0]--> column --> Q[3:0]
        (CS, CSB) ------------------------------------------->
- row = 16 bitcell + rowrail (clamp pair, rail switches) + wldriver
+ row = 16 bitcell + rowrail (clamp pair, rail switches) + wldriver, drawn in Magic
 ```
+
+![The drawn row: wordline driver and rail switches at the decoder end, then 16 bitcells with ties at both ends and in the middle](doc/row.png)
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted by xschem, estimated wire loads, junction areas on every device), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. "CI" is the run of `.ci/run` on a clean clone of commit 5c89337 on 2026-12-25, on 8 cores; each figure is in its report (build/signoff/tisane/report.json) or printed by its bench in the run's folders under build/signoff/tisane/spec. That run ended SIGNOFF FAIL only because five rows of signoff/pending, for function, retention and the function bench's project rows, had nothing failing under them; they were then removed. The CI runs of edaef12 and of 53af7c0 on 2026-12-25, with those rows removed, gave the same figures and ended SIGNOFF OPEN, with only the rows of signoff/pending failing. Nothing has been extracted yet, and no model exists.
+The figures below come from the CI run of df88ee5 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. The row is the extracted layout (capacitance only) in all 16 places of the array; the periphery, the input registers and the bench's kit cells are schematics with junction areas on every device. Each figure is in the run's report (build/signoff/tisane/report.json) or printed by its bench in the run's folders under build/signoff/tisane/spec. That run ended SIGNOFF FAIL. Four macro transients stopped with 'timestep too small', two hold_snm samples and five read_margin samples gave no figure, and the planted head switch fault made the leakage bench stop instead of fail. The rows and the causes are listed under each figure and in doc/notes/extracted-row-transient-stops.md; commits after that run repair the power bench and the fault, and the transients at ss and ff are still open. No model exists yet.
 
 | row | limit | result | run |
 |---|---|---|---|
 | function_tt, bits in error at tt | 0 | 0 | CI |
-| function, bits in error at every corner | 0 | 0 at tt, ss, ff, sf and fs | CI |
-| parked_rows_selected (project row), rows selected with CLK parked high | 0 | 0 at every corner | CI |
-| reset_during_write (project row), bits in error in row 0 after a reset during a write | 0 | 0 at every corner | CI |
-| retention, bits in error, 1.08 and 1.32 V, both patterns | 0 | 0 in all 20 runs | CI |
+| function, bits in error at every corner | 0 | 0 at tt, sf and fs; no figure at ss and ff, where the transient stopped (1,380.7 ns at ss, 1,972.3 ns at ff) | CI |
+| parked_rows_selected (project row), rows selected with CLK parked high | 0 | 0 at tt, sf and fs; no figure at ss and ff | CI |
+| reset_during_write (project row), bits in error after a reset during a write | 0 | 0 at tt, sf and fs; no figure at ss and ff | CI |
+| retention, bits in error, 1.08 and 1.32 V, both patterns | 0 | 0 in 19 of 20 runs; the run at ss, 1.08 V, pattern 0 stopped at 135.1 ns | CI |
 | retention_0v95 (stretch, tt), standby supply 0.95 V, both patterns | 0 | 0 in both runs | CI |
-| standby_op, rail difference of two operating points | 10 mV | 0.026 mV at most (ss, 1.08 V) | CI |
+| standby_op, rail difference of two operating points | 10 mV | 0.039 mV at most (ss, 1.08 V) | CI |
 | standby_cells_held (project row) | 0 | 0 at every corner and supply | CI |
-| leakage ratio, array with clamps shorted over warm | 3 or more | 4.24 tt, 4.59 ss, 5.41 ff, 3.09 sf, 6.13 fs | CI |
-| leakage_10x (stretch, tt) | 10 | 4.24, not met | CI |
-| hold SNM, mean - 4 sigma, 30 samples, 1.08 V, ss -40 C and ff 125 C | 40 mV | 77.2 mV (the lowest mean, 133.6 mV at ss -40 C, less 4 times the highest sigma, 14.1 mV) | CI |
-| read SNM, mean - 4 sigma, 30 samples, 1.32 V, ss -40 C and ff 125 C | 30 mV | 53.4 mV (the lowest mean, 170.6 mV at ff 125 C, less 4 times the highest sigma, 29.3 mV at ss -40 C) | CI |
-| access, clock to Q from a standby row, 1.08 V | 8 ns | 4.22 ns ss, 3.20 tt, 3.34 fs, 3.09 sf, 2.50 ff | CI |
-| active power, 50 MHz, tt, 1.2 V | 120 uW | 88.1 uW from VDD with 0 read errors; the bench drivers spend 4.24 uW more on the input pins | CI |
-| senseamp_offset_sigma (project row) | 25 mV | 12.3 mV (tt, 30 samples) | CI |
+| leakage ratio, array with clamps shorted over warm | 3 or more | 4.60 tt, 4.78 ss, 5.58 ff, 3.26 sf, 6.36 fs | CI |
+| leakage_10x (stretch, tt) | 10 | 4.60, not met | CI |
+| hold SNM, 30 samples, 1.08 V, ss and ff at -40 and 125 C | mean - 4 sigma 40 mV | no figure: 2 of the 30 samples at ss, -40 C (16 and 26) found no operating point. The other 28 give a mean of 135.4 mV and a sigma of 18.0 mV (63.4 mV); the other three points all 30 (143.3 mV at least) | CI |
+| read SNM, 30 samples, 1.32 V, ss and ff at -40 and 125 C | mean - 4 sigma 30 mV | 101.8 mV (the lowest mean, 169.1 mV at ff 125 C, less 4 times the highest sigma, 16.8 mV at ff -40 C) | CI |
+| access, clock to Q from a standby row, 1.08 V | 8 ns | 5.28 ns ss, 3.97 tt, 4.18 fs, 3.84 sf, 3.11 ff | CI |
+| active power, 50 MHz, tt, 1.2 V | 120 uW | no figure in CI (the transient stopped at 233.1 ns); 95.0 uW with 0 read errors at reltol 1e-4, and 4.28 uW more from the bench drivers on the input pins, from `signoff sim signoff/tisane.toml power --corner tt` on a83321c | CI, then a hand run |
+| senseamp_offset_sigma (project row), 30 samples | 25 mV | 12.30 tt, 12.05 ss, 10.32 ff, 11.81 sf, 10.94 fs | CI |
+| read_margin (project rows), split at SAE less the offset, 30 samples | mean - 4 sigma above 0 | no figure: 5 of 150 samples gave none (tt 13, ff 25 and 29, sf 6 and 27). The others give mean - 4 sigma of 142.9 mV tt, 89.0 ss, 186.2 ff, 106.1 sf, 143.5 fs | CI |
+| row_leakage (row configuration), the row alone with its clamps shorted over warm | 3 or more | 6.46 tt, 19.21 ss, 6.49 ff, with every cell held | CI |
+| row DRC (kit deck), LVS | 0 errors, match | 0 errors, match; 414.64 um2 | CI |
 | model_access, logic_bench, logic_reset, flow_* | | not built | |
 
-The settled cell supply (VPWR - VGND of the worst row, at the standby operating point) printed by the retention runs of the CI run of 53af7c0 (schematic) is 668 mV at tt, 368 mV at ss, 553 mV at ff, 522 mV at sf and 443 mV at fs at 1.08 V, and 563 mV at tt with the 0.95 V standby supply. At wordline rise VGND is at most 3.3 mV above VSS (ff) and VPWR at most 0.7 mV below VDD (fs) at every corner (access at 1.08 V, same run, schematic).
+The settled cell supply (VPWR - VGND of the worst row, at the standby operating point, from standby_op in the same run) is 657 mV at tt, 372 mV at ss, 554 mV at ff, 521 mV at sf and 428 mV at fs at 1.08 V. The access bench at 1.08 V (same run) puts VPWR within 2.6 mV and VGND within 5.6 mV of their supplies at wordline rise at every corner (within 0.6 and 4.7 mV at fs), VGND 165 to 235 mV above VSS at SAE, and a data-line split at SAE of 168.6 mV at ss, 175.6 tt, 188.1 ff, 156.9 sf and 204.1 fs.
 
-The standby window of the first-cut clamps at tt (1.2 V, 27 C), without mismatch, on the schematic, from `make standby-window` (hold_snm and leakage with `signoff sim` at tt): a settled cell supply of 761 mV (VPWR - VGND of the worst row), a leakage ratio of 4.24 (array 1.19 nA warm against 5.04 nA with the clamps shorted; periphery 14.9 nA, macro 16.1 nA) and a hold margin of 330 mV.
-
-Missed budget lines of the architecture, which are not locked limits: the settled cell supply is 368 mV at ss and 443 mV at fs against 0.45 V (CI run of 53af7c0, schematic). The VGND rise with a row reading at 1.32 V (budget 50 mV), the wordline hold-back (1.0 ns) and ACC after CLK (0.8 ns) are budget lines that no bench prints yet; earlier hand runs put all three over budget at their worst corner, and the corner stage gives them benches.
+Missed budget lines of the architecture, which are not locked limits: the settled cell supply is 372 mV at ss and 428 mV at fs against 0.45 V, the leakage ratio at sf is 3.26 against the 3.3 aimed at, and access at ss (5.28 ns) is over the 4.2 ns budget, because the bitline margin grew from 4 to 12 stages for the extracted row's bitlines (doc/notes/extracted-bitline-split.md).
 
 ## Ports
 
@@ -59,19 +62,20 @@ Bit b of a word lives in column 4b + A[1:0]. A cell holds 1 when its Q node is h
 
 ## Access cycle
 
-On the rising CLK edge sram_ctrl registers CE, WE, A and D. With CEQ high, timing raises PREB (precharge off), then ACC after a replica of the register clock-to-Q. The selected row gate raises SEL, which closes the foot switch and, through SELB, the head switch. The wordline driver raises WL only after SEL has been high for its hold-back delay, so both rails have recovered when the access devices open. A replica of that delay starts the data phase: SAE fires after a bitline margin in a read, and WEN rises in a write. Timing then ends the pulse by itself, so a clock parked high leaves every row in standby. PREB falls last and precharges the bitlines and the data lines.
+On the rising CLK edge sram_ctrl registers CE, WE, A and D. With CEQ high, timing raises PREB (precharge off), then ACC after a replica of the register clock-to-Q. The selected row gate raises SEL, which closes the foot switch and, through SELB, the head switch. The wordline driver raises WL only after SEL has been high for its hold-back delay, so both rails have recovered when the access devices open. A replica of that delay starts the data phase: SAE fires after a bitline margin of 12 stacked minimum inverters in a read, and WEN rises in a write. Timing then ends the pulse by itself, so a clock parked high leaves every row in standby. PREB falls last and precharges the bitlines and the data lines.
 
 RST_N is a synchronous clear. It is taken only at a rising CLK edge, so AQ, DQ and WEQ never change during a pulse and a reset never disturbs a word.
 
 ## Blocks
 
-Leaf cells are xschem schematics in cells/, with the reason for each size beside the device, and the levels above them are SPICE in spice/. The periphery schematics, the array and the timing block are regular and are typed out by the scripts in scripts/, which say so in their output.
+The row's leaf cells and the row itself are xschem schematics drawn by hand in cells/, with the reason for each size beside the device. The periphery leaf cells (predec, rowgate, csinv, precharge, colmux, writedriver, senseamp) are typed out by scripts/gen_periphery_cells.py, and timing by scripts/gen_timing.py, which copies the wordline driver's devices from its netlist into the wordline replica. These two scripts write leaf cells, which the project's rules do not allow; the periphery is still to be redrawn by hand. The levels above the leaf cells are SPICE in spice/.
 
 | block | kind | source |
 |---|---|---|
 | bitcell | 6T cell | cells/bitcell.sch |
-| rowrail | head and foot clamps (two minimum diodes in series each), PMOS head switch, NMOS foot switch stack | cells/rowrail.sch |
+| rowrail | head clamp (0.2 um and 0.15 um PMOS diodes in series), foot clamp (two 0.4 um NMOS diodes in series), 1.5 um PMOS head switch stack, 2 um NMOS foot switch stack | cells/rowrail.sch |
 | wldriver | SELB inverter, hold-back delay of minimum-length stages, wordline driver | cells/wldriver.sch |
+| row | 16 bitcells, rowrail and wldriver; drawn in Magic | cells/row.sch, layout/row.tcl |
 | predec | 2:4 predecoder with enable | cells/predec.sch |
 | rowgate | AND2 row select | cells/rowgate.sch |
 | csinv | column select complement | cells/csinv.sch |
@@ -81,25 +85,34 @@ Leaf cells are xschem schematics in cells/, with the reason for each size beside
 | senseamp | latch-type sense amplifier with PMOS isolation, SR latch and Q driver | cells/senseamp.sch |
 | timing | self-timed access pulse with clock-to-Q and wordline replicas | cells/timing.sch |
 | sram_ctrl | input registers, synthesised by Yosys onto the kit's sg13g2 standard cells | rtl/sram_ctrl.sv |
-| row, array | 16 bitcells with their rowrail and wldriver, 16 rows with estimated wire loads | spice/row.spice, spice/array.spice |
+| array | 16 rows (typed out by scripts/gen_array.py) | spice/array.spice |
 | decoder, column | predecoders and row gates, precharge, mux, write drivers and sense amplifiers | spice/decoder.spice, spice/column.spice |
 | tisane | the macro, with VDDA and VDDB joined to VDD | spice/tisane.spice |
 
+## Layout
+
+The row is drawn in Magic by layout/row.tcl, which `make layout` runs into build/layout/row.gds. The bitcell is drawn once, its two halves as mirror images of one drawing, and placed 16 times with odd cells mirrored so that neighbours share their rail contacts. The wordline driver and the rail switches and clamps sit at the decoder end. VSS, VGND, VPWR and VDDA run the length of the row on Metal1 beside the poly wordline, the bitlines cross the row on Metal2, and substrate and well ties stand at both ends and between cells 7 and 8. Every port, and the Q and QB node of every cell, is labelled on metal in the top cell. The row is 65.4 um by 6.31 um (414.64 um2). `make picture` draws doc/row.png from the GDS.
+
+Every macro bench simulates the extracted row (capacitance only) in all 16 places of the array, and reaches a cell's storage nodes by their extracted names (xm.xcore.xarray.xrow5.xcell10_q, for example). signoff/tisane_row.toml judges the row alone at tt, ss and ff: the kit's KLayout DRC deck, LVS by Magic and Netgen, and a bench of the row's own (benches/row_leakage.sp) that compares its settled standby current with the same row with its clamps shorted.
+
+The specification asks for the project's own measurement of LU.b and of the wide-line spacing rules. The kit's DRC deck, which signoff runs on the row, ran both on it with no error: LU.b, and M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM1.b, TM2.b and TM2.bR (rule names from the DRC logs of the row's configuration). The project therefore writes no second check of them. Note that the deck's LU.b flags an N+ area only when no part of it lies within 20 um of a substrate tie, which is weaker than every part lying within 20 um, and that no line of the row is wide enough for the wide-line rules to apply. signoff/pending keeps this item open with that reason.
+
 ## Set-up and use
 
-The project needs ngspice, xschem, Yosys, Python 3 with pytest, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list in signoff/pending.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Yosys, Python 3 with pytest and NumPy, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list in signoff/pending.
 
 The main job, which builds everything from source and runs the function bench at the typical corner:
 
     make function-tt
 
-The tests, which run the unit tests and the whole sign-off:
+The tests, which run the unit tests and the whole sign-off of every configuration in signoff/ (tisane.toml for the macro, tisane_row.toml for the drawn row):
 
     make check
 
-The standby window at typical, without mismatch (hold_snm and leakage at tt, 1.2 V, 27 C):
+The standby window at typical, without mismatch (hold_snm and leakage at tt, 1.2 V, 27 C), and the picture of the row:
 
     make standby-window
+    make picture
 
 `.ci/run` installs what CI needs, runs `make` and `make check`, and prints signoff/pending.
 
@@ -109,29 +122,31 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 
 | bench | kind | what it does |
 |---|---|---|
-| function | deck (typed out by scripts/gen_function.py) | 41 cycles: writes in every row and column select with 0000, 1111, 0101 and 1010, back to back with opposite data, RST_N asserted in the data phase of a write to word 3, reads in address order (the reset row counts the reads of row 0), then CLK parked high and the rows still selected counted |
+| function | deck (typed out by scripts/gen_function.py) | 105 cycles: the physical checkerboard written through the ports into all 64 words, then writes in every row and column select with 0000, 1111, 0101 and 1010, back to back with opposite data, RST_N asserted in the data phase of a write, reads of opposite data back to back (the reset row counts the reads after the reset), CLK parked high and the rows still selected counted, and at the end every cell's storage nodes compared with the last word written into it |
 | retention | command, benches/retention.py | the standby operating point of the written checkerboard or its inverse, solved with every cell started at its written level (at vstandby when given, then the supply ramps to vdd), one read of each row (rows 0 to 7 on selects 0 and 2, rows 15 to 8 on selects 1 and 3, so every expected word differs from the one before, with the Q latches started opposite to the first), then every cell's storage nodes compared with the pattern |
 | standby_op | command, benches/standby_op.py | two operating points of the written checkerboard, rails started high and low |
 | leakage | command, benches/leakage.py | array current I(VDDA) + I(VDDB) + I(VDDW) warm and with every row's clamps shorted, periphery and total, from a transient that starts at the operating point |
-| hold_snm, read_snm | decks with tisane.snm_post | butterfly of one cell by forcing each storage node, on the settled rails held by bench sources (hold) or with the row open and the bitlines precharged (read) |
-| access | command, benches/access.py | one read of a standby row whose Q latches start inverted |
+| hold_snm, read_snm | decks with tisane.snm_post | one extracted row with its VPWR and VGND held at their operating-point values by bench sources; butterfly of cell 1 by forcing its Q and QB by their extracted names, in standby (hold) or with the row open and the bitlines precharged, so the foot switch carries all 16 read currents (read) |
+| access | command, benches/access.py | one read of a standby row whose Q latches start inverted; access time, VPWR and VGND at WL rise and at SAE, and the data-line split at SAE |
+| read_margin | command, benches/read_margin.py | one column with mismatch in every device: the extracted row with its cell reading on its read VGND, the other rows' cells and bitline wire on the column, the decoder, column mux, sense amplifier and timing block; prints the data-line split at SAE less the sense amplifier's offset in the same sample, found by bisection on forced data lines |
 | power | deck (typed out by scripts/gen_power.py) | a write of one row and a read of the other in turn, with 1111 in one row and 0000 in the other so that Q toggles on every read, then the VDD power, the drivers' power on the input pins over 10 cycles and the reads in error |
 | senseamp_offset | deck | offset of the sense amplifier by bisection on the DL/DLB split |
+| row_leakage | deck, in signoff/tisane_row.toml | standby current of the extracted row alone with its clamps and with them shorted |
 
 The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain.
 
-The macro transients (function, retention, power) start with every cell holding a level (an .ic on each Q and QB, released after the operating point; retention takes its levels from the standby operating point), use KLU, run at reltol 1e-3 with gear integration, and limit the time step to 50 ps. No deck carries a node shunt. A row that opens from standby gave a Newton iterate that was NaN at every node on a large step, and no smaller step recovered; doc/notes/timestep-too-small.md has the cause and the attempts. A macro bench prints its figures only when its transient reached its end, and each prints cpu_s_per_cycle. The power bench's input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin. The integral of v(pin) * i(pin) is not used, because it nets out the charge that the pin capacitance returns to ground through the driver.
+The macro transients (function, retention, power, access) start with every cell holding a level (an .ic on each Q and QB, released after the operating point; retention and access take their levels from the standby operating point), use KLU and run with gear integration. A row that opens from standby gave a Newton iterate that was NaN at every node on a large step, and no smaller step recovered (doc/notes/timestep-too-small.md). The step is therefore held to 50 ps from 0.3 to 7.5 ns after every clock edge that starts an access, which covers the whole pulse, and is left to the circuit's edges in the quiet part of each cycle. ngspice has no maximum step by window, so the control block pauses the transient at each end of the window and resumes it with the variable nostepsizelimit cleared or set (doc/notes/opening-step-window.md). No deck carries a node shunt. A macro bench prints its figures only when its transient reached every pause and its end, and each prints cpu_s_per_cycle and iterations_per_cycle. The power bench's input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin.
 
-The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files.
+The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files, and it refuses a pair of curves with no rising crossing.
 
 ## CPU time
 
-A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads) cost 24.4 to 26.5 s of CPU in the function runs, 24.7 to 28.7 s in the retention runs and 26.2 s in the power run, as printed by cpu_s_per_cycle in the CI run of 53af7c0, where up to eight simulations shared the 8 cores (33 to 40 s in the CI run of 5c89337). In that run the retention transient at tt, 1.08 V, pattern 0 took 20,920 Newton iterations and 418 s over its 325 ns: about 20 ms an iteration, mostly device evaluation, and about 1,290 iterations a cycle, because the 50 ps step limit holds in the quiet part of each cycle too. A 100 ps limit let three of the 27 macro runs stop (doc/notes/timestep-too-small.md).
+A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 17.7 to 19.1 s of CPU and 846 to 917 Newton iterations in the function runs that reached their end, and 18.1 to 22.4 s in the retention runs, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of df88ee5, where up to eight simulations shared the 8 cores. With the 50 ps step over the whole run, the CI run of 53af7c0 had cost 24.4 to 28.7 s a cycle on the schematic row. The architecture's budget of 12 s a cycle is not met, because inside the 50 ps window each step takes about five Newton iterations. The power run at reltol 1e-4 took 52.6 s and 1,924 iterations a cycle on its own.
 
-CI took 2,584 s (43.1 minutes) of wall time on 8 cores in the CI run of 53af7c0 on 2026-12-25 (`ci wall time` in its log), and 2,583 s in the CI run of edaef12. The five function runs and the 22 retention runs take most of it; the CI run of 5c89337, with the power bench queued last, took 3,521 s (58.7 minutes). The specification aims at 30 minutes; that aim is not met yet.
+CI took 4,082 s (68 minutes) of wall time on 8 cores in the CI run of df88ee5 on 2026-12-25 (`ci wall time` in its log), against the specification's aim of 30 minutes and the 120 minutes allowed. The function run at ss took most of it, and the 150 read_margin samples cost about 3 hours of CPU.
 
 ## Open items
 
-Every row that is not met and every part of the specification that is not built yet is listed in signoff/pending, with its reason. CI prints that list.
+Every row that is not met and every part of the specification that is not built yet is listed in signoff/pending, with its reason. CI prints that list. The transients that stopped at ss and ff, the two hold_snm samples without an operating point and the read_margin samples that need gmin stepping are not on that list, because they are rows that were met before and must be repaired, not waived.
 
 Design failures met on the way are kept as short notes in doc/notes/. The design review table is doc/design_review.rst.

@@ -10,3 +10,7 @@ The CI run of df88ee5 on 2026-12-25 (extracted row in all 16 places, bitline mar
 | power | tt | 233.14 ns | 3.14 ns | 50 ps |
 
 The same benches on the schematic row, with a bitline margin of 4 stages and the window closing at 5.0 ns, had run to their end at every corner (see the note on the step window), so the stops are not a matter of the window alone: three of the four fell where the step was already held to 50 ps. The access bench, which reads at reltol 1e-4, never stopped. The power bench now runs at reltol 1e-4 too, at about twice the CPU per cycle. The function bench cannot take that cost within CI's time, so a cure for the function and retention runs at ss and ff is still to be found.
+
+The same CI run also left two hold_snm samples at ss, -40 C (16 and 26) without an operating point, and five read_margin samples (tt 13, ff 25 and 29, sf 6 and 27) without a figure, the latter because an operating point of the read deck needed gmin stepping, which the bench counts as a failed simulation.
+
+Two changes were tried by hand on the retention run that stopped, at ss, 1.08 V, pattern 0, with `signoff sim signoff/tisane.toml retention --corner ss --at vdd=1.08 --at pattern=0`. With the step in the window held to 25 ps instead of 50 ps, it ran to its end with no bit error, at 28.2 s of CPU a cycle against 22 s. The run at reltol 1e-4 had not ended when this note was written. Neither change was tried on the function bench, whose stop at ss fell outside the window.
