@@ -85,7 +85,7 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - R12
      - Function bench at tt. The macro's operating point from scratch put all 256 cells at Q = QB, and the transient stopped with a NaN iterate at every node 1.6 to 2 ns after the edge that opened a row from standby. A 1 Tohm shunt on every node only moved the stop, and it changed the circuit.
      - serious
-     - Every macro transient starts with each cell holding a level (.ic on every Q and QB through the operating point) and uses KLU. The step is held to 50 ps from 0.3 to 5.0 ns after every edge that opens a row and left to the circuit's edges elsewhere, by pausing the transient at each end of that window and resuming with the variable nostepsizelimit cleared or set. 100 ps in the window still let the function bench stop at sf and fs and retention at 0.95 V. No deck carries a node shunt, and a bench prints no figure unless it reached every pause and its end.
+     - Every macro transient starts with each cell holding a level (.ic on every Q and QB through the operating point) and uses KLU. The step is held to 25 ps from 0.3 to 7.5 ns after every edge that opens a row and from 0.2 ns before to 1.5 ns after the clock's fall that follows, and left to the circuit's edges elsewhere, by pausing the transient at each end of that window and resuming with the variable nostepsizelimit cleared or set. 100 ps in the window still let the function bench stop at sf and fs and retention at 0.95 V. No deck carries a node shunt, and a bench prints no figure unless it reached every pause and its end.
      - function_tt and function at every corner, retention, power and access in CI, each printing cpu_s_per_cycle
    * - R13
      - Retention reads in address order with the checkerboard. At addresses 4 and 8 to 60 the expected word equals the one before, so a read that leaves Q unchanged counted as right.

@@ -238,9 +238,12 @@ def opposite_to_first_writes(cycles):
 # stopped the function bench at sf and fs and retention at 0.95 V, and is left to the
 # circuit's edges elsewhere. The window covers the whole pulse: with the longer bitline
 # margin the pulse ends about 5.5 ns after the edge at ss, and a window that closed at
-# 5.0 ns let the function bench stop there.
-OPENING_STEP = 0.05
+# 5.0 ns let the function bench stop there. On the extracted row 50 ps still stopped
+# three runs inside the window, and one at ss just after CLK fell, so the step is 25 ps
+# and a second window (FALL, ns from the falling edge) covers the fall.
+OPENING_STEP = 0.025
 OPENING = (0.3, 7.5)
+FALL = (-0.2, 1.5)
 SOLVER = ".option klu"
 
 
@@ -263,6 +266,7 @@ def transient(stop, edges):
     pauses = []
     for edge in edges:
         pauses += [edge + OPENING[0], edge + OPENING[1]]
+        pauses += [edge + PERIOD / 2 + FALL[0], edge + PERIOD / 2 + FALL[1]]
     pauses = [time for time in pauses if time < stop]
     assert all(first < second for first, second in zip(pauses, pauses[1:]))
     assert OPENING_STEP < stop / 50

@@ -18,12 +18,16 @@ def test_each_opening_gets_a_window():
     edges = [30.0, 50.0, 70.0]
     times = pauses(benchgen.transient(100.0, edges))
     start, end = benchgen.OPENING
-    assert times == pytest.approx([t for edge in edges for t in (edge + start, edge + end)])
+    expected = [t for edge in edges for t in (edge + start, edge + end,
+                                               edge + benchgen.PERIOD / 2 + benchgen.FALL[0],
+                                               edge + benchgen.PERIOD / 2 + benchgen.FALL[1])]
+    assert times == pytest.approx(expected)
 
 
 def test_windows_past_the_stop_are_dropped():
+    # 30.3, 37.5, 39.8, 41.5 and 50.3 ns; the rest of the second window lies past 52 ns
     times = pauses(benchgen.transient(52.0, [30.0, 50.0]))
-    assert max(times) < 52.0 and len(times) == 3
+    assert max(times) < 52.0 and len(times) == 5
 
 
 def test_step_is_limited_only_inside_the_windows():

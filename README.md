@@ -135,13 +135,13 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 
 The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain.
 
-The macro transients (function, retention, power, access) start with every cell holding a level (an .ic on each Q and QB, released after the operating point; retention and access take their levels from the standby operating point), use KLU and run with gear integration. A row that opens from standby gave a Newton iterate that was NaN at every node on a large step, and no smaller step recovered (doc/notes/timestep-too-small.md). The step is therefore held to 50 ps from 0.3 to 7.5 ns after every clock edge that starts an access, which covers the whole pulse, and is left to the circuit's edges in the quiet part of each cycle. ngspice has no maximum step by window, so the control block pauses the transient at each end of the window and resumes it with the variable nostepsizelimit cleared or set (doc/notes/opening-step-window.md). No deck carries a node shunt. A macro bench prints its figures only when its transient reached every pause and its end, and each prints cpu_s_per_cycle and iterations_per_cycle. The power bench's input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin.
+The macro transients (function, retention, power, access) start with every cell holding a level (an .ic on each Q and QB, released after the operating point; retention and access take their levels from the standby operating point), use KLU and run with gear integration. A row that opens from standby gave a Newton iterate that was NaN at every node on a large step, and no smaller step recovered (doc/notes/timestep-too-small.md). The step is therefore held to 25 ps from 0.3 to 7.5 ns after every clock edge that starts an access, which covers the whole pulse, and from 0.2 ns before to 1.5 ns after the clock's fall in that cycle, and is left to the circuit's edges in the quiet part of each cycle. ngspice has no maximum step by window, so the control block pauses the transient at each end of the window and resumes it with the variable nostepsizelimit cleared or set (doc/notes/opening-step-window.md). No deck carries a node shunt. A macro bench prints its figures only when its transient reached every pause and its end, and each prints cpu_s_per_cycle and iterations_per_cycle. The power bench's input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin.
 
 The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files, and it refuses a pair of curves with no rising crossing.
 
 ## CPU time
 
-A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 17.7 to 19.1 s of CPU and 846 to 917 Newton iterations in the function runs that reached their end, and 18.1 to 22.4 s in the retention runs, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of df88ee5, where up to eight simulations shared the 8 cores. With the 50 ps step over the whole run, the CI run of 53af7c0 had cost 24.4 to 28.7 s a cycle on the schematic row. The architecture's budget of 12 s a cycle is not met, because inside the 50 ps window each step takes about five Newton iterations. The power run at reltol 1e-4 took 52.6 s and 1,924 iterations a cycle on its own.
+A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 17.7 to 19.1 s of CPU and 846 to 917 Newton iterations in the function runs that reached their end, and 18.1 to 22.4 s in the retention runs, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of df88ee5, where up to eight simulations shared the 8 cores. With the 50 ps step over the whole run, the CI run of 53af7c0 had cost 24.4 to 28.7 s a cycle on the schematic row. The architecture's budget of 12 s a cycle is not met, because inside the 50 ps window each step takes about five Newton iterations. The power run at reltol 1e-4 took 52.6 s and 1,924 iterations a cycle on its own. The 25 ps step and the window at the clock's fall, which came after that run, cost more: the retention run at ss, 1.08 V, pattern 0 took 32.8 s a cycle by hand with `signoff sim`, against 21.7 to 22.4 s for the other retention runs at ss in that CI run.
 
 CI took 4,082 s (68 minutes) of wall time on 8 cores in the CI run of df88ee5 on 2026-12-25 (`ci wall time` in its log), against the specification's aim of 30 minutes and the 120 minutes allowed. The function run at ss took most of it, and the 150 read_margin samples cost about 3 hours of CPU.
 

@@ -46,3 +46,7 @@ A cycle still takes 690 to 910 iterations and 14 to 18 s of CPU, more than the 1
 ## The window after the longer bitline margin
 
 With the bitline margin at 12 stages (see the note on the extracted row's bitline split), the pulse at ss ends about 5.5 ns after the edge. The function bench at ss on the extracted row then stopped with 'timestep too small' at 35.5 ns, 0.5 ns after the 0.3 to 5.0 ns window of the first write closed, at a node of the input registers. The window now runs from 0.3 to 7.5 ns, so that it covers the whole pulse, the wordline's fall and the precharge at every corner.
+
+## 25 ps and a window at the clock's fall
+
+On the extracted row, the CI run of df88ee5 stopped three macro transients inside the 50 ps window and one (function at ss) 0.67 ns after CLK fell, where the step was left free (see the note on the extracted row's transient stops). The step in the window is now 25 ps, and a second window runs from 0.2 ns before to 1.5 ns after the clock's fall in every cycle that starts an access.
