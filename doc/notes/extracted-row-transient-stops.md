@@ -14,3 +14,5 @@ The same benches on the schematic row, with a bitline margin of 4 stages and the
 The same CI run also left two hold_snm samples at ss, -40 C (16 and 26) without an operating point, and five read_margin samples (tt 13, ff 25 and 29, sf 6 and 27) without a figure, the latter because an operating point of the read deck needed gmin stepping, which the bench counts as a failed simulation.
 
 Two changes were tried by hand on the retention run that stopped, at ss, 1.08 V, pattern 0, with `signoff sim signoff/tisane.toml retention --corner ss --at vdd=1.08 --at pattern=0`. With the step in the window held to 25 ps instead of 50 ps, it ran to its end with no bit error, at 28.2 s of CPU a cycle against 22 s. At reltol 1e-4 it also ran to its end with no bit error, at 49.7 s a cycle. With 25 ps and a second window around the clock's fall, which the function stop at ss calls for, it ran to its end with no bit error at 32.8 s a cycle. That last recipe is what the macro benches now use.
+
+With that recipe the function bench ran to its end at ss and at ff, by hand with `signoff sim signoff/tisane.toml function --corner X`, three simulations on the machine. Both had 0 bit errors, 0 cell errors, 0 reset errors and 0 rows left selected. The run at ss took 31.5 s and 1,519 iterations a cycle, and the run at ff 26.6 s and 1,290.
