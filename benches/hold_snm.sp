@@ -105,7 +105,7 @@ else
   let qb = v(swept_qb)
   wrdata hold_op.txt q qb vlo vhi
 
-  let step = (vhi - vlo) / 200
+  let step = (vlo - vhi) / 200
   set low = "$&vlo"
   set high = "$&vhi"
   set step = "$&step"
@@ -117,18 +117,20 @@ else
   * each sweep forces one storage node through 1 ohm; at -40 C some mismatch
   * samples stall where the cell trips, so the sweeps run at reltol 1e-3 with more iterations,
   * gmin and abstol at 1e-16 and gmin or source stepping allowed (the standby op above
-  * stays plain Newton at 1e-18); the margins agree with 1e-18 to 0.1 mV where both converge
+  * stays plain Newton at 1e-18); the margins agree with 1e-18 to 0.1 mV where both converge.
+  * The forced node runs from the top rail down, so that the free node rises: rising from
+  * VGND, the QB sweep of two samples at ss, -40 C found no convergence where Q falls fastest
   option reltol=1e-3 itl2=500 gmin=1e-16 abstol=1e-16
   optran 1 1 1 0 1n 0
   alter rfq = 1
-  dc vfq $low $high $step
+  dc vfq $high $low $step
   let q = v(swept_q)
   let qb = v(swept_qb)
   wrdata hold_q.txt q qb
 
   alter rfq = 1e17
   alter rfqb = 1
-  dc vfqb $low $high $step
+  dc vfqb $high $low $step
   let q = v(swept_q)
   let qb = v(swept_qb)
   wrdata hold_qb.txt q qb

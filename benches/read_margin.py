@@ -78,8 +78,10 @@ def address_bits(row=ROW):
     return [(address >> bit) & 1 for bit in range(ADDRESS_BITS)]
 
 
-def circuit(clock=True):
-    """The column between its bench buffers; the clock stays low unless clock is set."""
+def circuit(clock=True, search=False):
+    """The column between its bench buffers; the clock stays low unless clock is set.
+
+    With search set, DL0 and DLB0 are forced and the address is on the search row."""
     lines = [".include $ROOT/build/cells/bitcell.spice",
              ".include $ROOT/spice/decoder.spice",
              ".include $ROOT/spice/column.spice",
@@ -124,11 +126,11 @@ def circuit(clock=True):
               "XBCLK clk in_clk vbench 0 sg13g2_buf_1",
               "XBCEQ ceq in_ceq vbench 0 sg13g2_buf_1",
               "XBWEQ weq in_weq vbench 0 sg13g2_buf_1"]
-    for bit, (read, search) in enumerate(zip(address_bits(), address_bits(SEARCH_ROW))):
-        if read == search:
-            level = "{vdd}" if read else "0"
+    for bit, (read_bit, search_bit) in enumerate(zip(address_bits(), address_bits(SEARCH_ROW))):
+        if read_bit == search_bit:
+            level = "{vdd}" if read_bit else "0"
         else:
-            level = "{vdd * search}" if search else "{vdd * (1 - search)}"
+            level = "{vdd * search}" if search_bit else "{vdd * (1 - search)}"
         lines.append(f"VA{bit} in_a{bit} 0 {level}")
         lines.append(f"XBA{bit} a{bit} in_a{bit} vbench 0 sg13g2_buf_1")
     for bit in range(DATA_BITS):
@@ -137,7 +139,8 @@ def circuit(clock=True):
         lines.append(f"XL{bit} load{bit} loadb{bit} 0 q{bit} vbench vbench 0 sg13g2_dfrbp_1")
 
     # the split is forced as in the offset bench: shift - range, never a negative parameter
-    lines += [f".param shift={RANGE:g} force=1e17 search=0",
+    force, row = ("1", "1") if search else ("1e17", "0")
+    lines += [f".param shift={RANGE:g} force={force} search={row}",
               f".param low_dl={{max({RANGE:g} - shift, 0)}}",
               f".param low_dlb={{max(shift - {RANGE:g}, 0)}}",
               "VFDL fdl 0 {vdd - low_dl}",
@@ -192,7 +195,7 @@ def read_deck(relaxed):
     stop = f"{STOP:g}n"
     saves = (f"save v(vdd) v(clk) v(sae) v(wl) v(vpwr) v(vgnd) v(bl{COLUMN}) v(blb{COLUMN}) "
              "v(xcolumn.dl0) v(xcolumn.dlb0) v(q0)")
-    lines = ["* read_margin: first read of a standby row, then the offset search"]
+    lines = ["* read_margin: first read of a standby row"]
     lines += standby.header(klu=False) + circuit() + standby.nodesets(relaxed, SOURCE_NODES)
     lines += [standby.TOLERANCES, ".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
     lines += held_check()
@@ -225,16 +228,23 @@ def read_deck(relaxed):
               "let read_one = q_read gt mid",
               "print split_mv bitline_split_mv wl_to_sae_ps clk_to_sae_ps vgnd_at_sae_mv vpwr_at_sae_mv",
               "print read_one start_moved_mv",
-              "set mid = \"$&mid\"",
-              "let search_stop = sample_at + 0.1e-9",
-              "set sample_at = \"$&sample_at\"",
-              "set search_stop = \"$&search_stop\"",
+              "let sample_at_ns = 1e9 * sample_at",
+              "print mid sample_at_ns",
+              ".endc", ".end"]
+    return lines
 
-              # every search step repeats the access with DL0 and DLB0 held through
-              # 1 ohm and the address on a row that the bench leaves out, so that no
-              # row opens; set variables carry the bounds past destroy
-              "alterparam force = 1",
-              "alterparam search = 1",
+
+def search_deck(relaxed, mid, sample_at_ns):
+    """The offset search, in a deck of its own: every step repeats the access with DL0
+    and DLB0 held through 1 ohm and the address on a row that the bench leaves out, so
+    that no row opens. Its operating points may need gmin stepping, which the read's
+    standby point may not; set variables carry the bounds past destroy."""
+    lines = ["* read_margin: offset search of the same sense amplifier"]
+    lines += standby.header(klu=False) + circuit(search=True) + standby.nodesets(relaxed, SOURCE_NODES)
+    lines += [standby.TOLERANCES, ".control", "set num_threads=1", READ_TOLERANCE,
+              f"set mid = {mid:.6g}",
+              f"set sample_at = {sample_at_ns:.6g}n",
+              f"set search_stop = {sample_at_ns + 0.1:.6g}n",
               f"set lower = -{RANGE:g}",
               f"set upper = {RANGE:g}",
               "set steps = 0",
@@ -269,7 +279,7 @@ SOURCE_NODES = {"vbench", "vdd", "vdda", "vddb", "tie_decades", "fdl", "fdlb",
 
 FIGURES = ("lost", "standby_supply_mv", "split_mv", "bitline_split_mv", "wl_to_sae_ps",
            "clk_to_sae_ps", "vgnd_at_sae_mv", "vpwr_at_sae_mv", "read_one", "start_moved_mv",
-           "offset_mv", "search_steps")
+           "mid", "sample_at_ns")
 
 
 def main():
@@ -283,6 +293,8 @@ def main():
     relaxed = standby.relax("relax", quiet, ties, settled, SOURCE_NODES)
 
     found = standby.measure("read", read_deck(relaxed), FIGURES)
+    found.update(standby.measure("search", search_deck(relaxed, found["mid"], found["sample_at_ns"]),
+                                 ("offset_mv", "search_steps"), gmin_stepping=True))
     if found["lost"]:
         sys.exit(f"read_margin: {found['lost']:g} cells below half their cell supply at the standby point")
     # the transient solves its own operating point, which must be the one checked

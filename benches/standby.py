@@ -76,8 +76,15 @@ def expand(lines):
     return text.replace("$ROOT", ROOT).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def run(name, lines):
-    """Run one deck in the current folder; exit when ngspice reports any failure."""
+# the two notes of an operating point that gmin stepping found; a failed stepping still fails
+GMIN_STEPPING_FOUND = re.compile(r"^Note: (Starting dynamic gmin stepping|Dynamic gmin stepping completed)$",
+                                 re.MULTILINE)
+
+
+def run(name, lines, gmin_stepping=False):
+    """Run one deck in the current folder; exit when ngspice reports any failure.
+
+    With gmin_stepping set, an operating point found by gmin stepping is no failure."""
     deck = f"{name}.sp"
     with open(deck, "w") as handle:
         handle.write(expand(lines) + "\n")
@@ -85,7 +92,8 @@ def run(name, lines):
     log = result.stdout + result.stderr
     with open(f"{name}.log", "w") as handle:
         handle.write(log)
-    if result.returncode != 0 or FAILURES.search(log):
+    judged = GMIN_STEPPING_FOUND.sub("", log) if gmin_stepping else log
+    if result.returncode != 0 or FAILURES.search(judged):
         sys.exit(f"{name}: simulation failed, see {os.getcwd()}/{name}.log")
     return log
 
@@ -103,9 +111,9 @@ def figures(log):
     return found
 
 
-def measure(name, lines, keys):
+def measure(name, lines, keys, gmin_stepping=False):
     """Run a deck and return its figures, stopping when any of keys was not printed."""
-    found = figures(run(name, lines))
+    found = figures(run(name, lines, gmin_stepping))
     missing = [key for key in keys if key not in found]
     if missing:
         sys.exit(f"{name}: {', '.join(missing)} not measured")

@@ -197,3 +197,26 @@ def test_post_fails_on_a_cell_with_one_state(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert snm_post.main(["snm_post", "hold"]) != 0
     assert "snm_mv" not in capsys.readouterr().out
+
+
+def reverse_rows(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + lines[1:][::-1]) + "\n")
+
+
+def test_post_takes_sweeps_run_from_the_top_rail_down(tmp_path):
+    write_run(tmp_path, step(0.3), step(0.6), held=(0.2, 0.8))
+    rising = snm_post.margins(tmp_path, "hold")
+    for name in ("hold_q.txt", "hold_qb.txt"):
+        reverse_rows(tmp_path / name)
+    assert snm_post.margins(tmp_path, "hold") == pytest.approx(rising, abs=1e-9)
+
+
+def test_post_fails_on_a_falling_sweep_cut_short(tmp_path):
+    write_run(tmp_path, step(0.3), step(0.6))
+    path = tmp_path / "hold_qb.txt"
+    reverse_rows(path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:300]) + "\n")
+    with pytest.raises(snm_post.DataError):
+        snm_post.margins(tmp_path, "hold")

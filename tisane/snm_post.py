@@ -42,11 +42,12 @@ def read_table(path, names):
 
 
 def _spans(forced, low, high, path):
-    # a sweep cut short stops before its end value
+    # a sweep cut short stops before its end value; it may run either way
     step = np.max(np.abs(np.diff(forced))) if forced.size > 1 else high - low
     if forced.size < 10:
         raise DataError(f"{path}: only {forced.size} points")
-    if abs(forced[0] - low) > step or abs(forced[-1] - high) > step:
+    ends = sorted((forced[0], forced[-1]))
+    if abs(ends[0] - low) > step or abs(ends[1] - high) > step:
         raise DataError(f"{path}: sweep runs {forced[0]:.4g} to {forced[-1]:.4g} V, not {low:.4g} to {high:.4g} V")
 
 
