@@ -39,6 +39,11 @@ SEARCH_ROW = 1
 RANGE = 0.1
 STEPS = 8
 
+# A 50 ps limit stopped one search step of two samples at ff and two at sf with
+# 'timestep too small' in the row's wordline driver, and at ff sample 25 it turned the
+# latch's decision at zero split; with 25 ps and with 10 ps the offsets agree within 0.8 mV.
+SEARCH_MAX_STEP = "25p"
+
 
 def bitline_wire_ff(column=COLUMN):
     """Wire capacitance of one bitline across one row, summed from the extracted row."""
@@ -255,7 +260,7 @@ def search_deck(relaxed, mid, sample_at_ns):
               "  alterparam shift = $&shift",
               "  reset",
               "  save v(q0)",
-              "  tran 10p $search_stop 0 50p",
+              f"  tran 10p $search_stop 0 {SEARCH_MAX_STEP}",
               "  meas tran q_forced find v(q0) at=$sample_at",
               "  if q_forced > $mid",
               "    set upper = \"$&trial\"",
