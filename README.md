@@ -17,33 +17,33 @@ tisane-sram is a 256-bit retention SRAM macro for IHP SG13G2, organised as 64 wo
 
 ## Results
 
-The figures below come from the CI run of df88ee5 on 2026-12-25 (`.ci/run` on a clean clone with an empty HOME, 8 cores), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. The row is the extracted layout (capacitance only) in all 16 places of the array; the periphery, the input registers and the bench's kit cells are schematics with junction areas on every device. Each figure is in the run's report (build/signoff/tisane/report.json) or printed by its bench in the run's folders under build/signoff/tisane/spec. That run ended SIGNOFF FAIL. Four macro transients stopped with 'timestep too small', two hold_snm samples and five read_margin samples gave no figure, and the planted head switch fault made the leakage bench stop instead of fail. The rows and the causes are listed under each figure and in doc/notes/extracted-row-transient-stops.md; commits after that run repair the power bench and the fault, and the transients at ss and ff are still open. No model exists yet.
+The figures below come from the CI run of fc5106d on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, 8 cores), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. The row is the extracted layout (capacitance only) in all 16 places of the array; the periphery, the input registers and the bench's kit cells are schematics with junction areas on every device. signoff's table says "met on the schematic" for the macro's rows, because the periphery is schematic; its report (build/signoff/tisane/report.json) names the cells that are. Each figure is in that report or printed by its bench in the run's folders under build/signoff/tisane/spec. The run ended SIGNOFF OPEN with exit 0: every transistor row of the specification is met, and what failed is the model, logic and flow rows, which are not built yet and stand in signoff/pending. Nothing is signed off, because only SIGNOFF PASS is.
 
 | row | limit | result | run |
 |---|---|---|---|
-| function_tt, bits in error at tt | 0 | 0 | CI |
-| function, bits in error at every corner | 0 | 0 at tt, sf and fs; no figure at ss and ff, where the transient stopped (1,380.7 ns at ss, 1,972.3 ns at ff) | CI |
-| parked_rows_selected (project row), rows selected with CLK parked high | 0 | 0 at tt, sf and fs; no figure at ss and ff | CI |
-| reset_during_write (project row), bits in error after a reset during a write | 0 | 0 at tt, sf and fs; no figure at ss and ff | CI |
-| retention, bits in error, 1.08 and 1.32 V, both patterns | 0 | 0 in 19 of 20 runs; the run at ss, 1.08 V, pattern 0 stopped at 135.1 ns | CI |
-| retention_0v95 (stretch, tt), standby supply 0.95 V, both patterns | 0 | 0 in both runs | CI |
-| standby_op, rail difference of two operating points | 10 mV | 0.039 mV at most (ss, 1.08 V) | CI |
-| standby_cells_held (project row) | 0 | 0 at every corner and supply | CI |
-| leakage ratio, array with clamps shorted over warm | 3 or more | 4.60 tt, 4.78 ss, 5.58 ff, 3.26 sf, 6.36 fs | CI |
-| leakage_10x (stretch, tt) | 10 | 4.60, not met | CI |
-| hold SNM, 30 samples, 1.08 V, ss and ff at -40 and 125 C | mean - 4 sigma 40 mV | no figure: 2 of the 30 samples at ss, -40 C (16 and 26) found no operating point. The other 28 give a mean of 135.4 mV and a sigma of 18.0 mV (63.4 mV); the other three points all 30 (143.3 mV at least) | CI |
-| read SNM, 30 samples, 1.32 V, ss and ff at -40 and 125 C | mean - 4 sigma 30 mV | 101.8 mV (the lowest mean, 169.1 mV at ff 125 C, less 4 times the highest sigma, 16.8 mV at ff -40 C) | CI |
-| access, clock to Q from a standby row, 1.08 V | 8 ns | 5.28 ns ss, 3.97 tt, 4.18 fs, 3.84 sf, 3.11 ff | CI |
-| active power, 50 MHz, tt, 1.2 V | 120 uW | no figure in CI (the transient stopped at 233.1 ns); 95.0 uW with 0 read errors at reltol 1e-4, and 4.28 uW more from the bench drivers on the input pins, from `signoff sim signoff/tisane.toml power --corner tt` on a83321c | CI, then a hand run |
-| senseamp_offset_sigma (project row), 30 samples | 25 mV | 12.30 tt, 12.05 ss, 10.32 ff, 11.81 sf, 10.94 fs | CI |
-| read_margin (project rows), split at SAE less the offset, 30 samples | mean - 4 sigma above 0 | no figure: 5 of 150 samples gave none (tt 13, ff 25 and 29, sf 6 and 27). The others give mean - 4 sigma of 142.9 mV tt, 89.0 ss, 186.2 ff, 106.1 sf, 143.5 fs | CI |
-| row_leakage (row configuration), the row alone with its clamps shorted over warm | 3 or more | 6.46 tt, 19.21 ss, 6.49 ff, with every cell held | CI |
-| row DRC (kit deck), LVS | 0 errors, match | 0 errors, match; 414.64 um2 | CI |
+| function_tt, bits in error at tt | 0 | 0 | CI, extracted row |
+| function, bits in error at every corner | 0 | 0 at tt, ss, ff, sf and fs | CI, extracted row |
+| parked_rows_selected (project row), rows selected with CLK parked high | 0 | 0 at every corner | CI, extracted row |
+| reset_during_write (project row), bits in error after a reset during a write | 0 | 0 at every corner | CI, extracted row |
+| retention, bits in error, 1.08 and 1.32 V, both patterns | 0 | 0 in all 20 runs | CI, extracted row |
+| retention_0v95 (stretch, tt), standby supply 0.95 V, both patterns | 0 | 0 in both runs | CI, extracted row |
+| standby_op, rail difference of two operating points | 10 mV | 0.039 mV at most (ss, 1.08 V) | CI, extracted row |
+| standby_cells_held (project row) | 0 | 0 at every corner and supply | CI, extracted row |
+| leakage ratio, array with clamps shorted over warm | 3 or more | 4.60 tt, 4.78 ss, 5.58 ff, 3.26 sf, 6.36 fs | CI, extracted row |
+| leakage_10x (stretch, tt) | 10 | 4.60, not met | CI, extracted row |
+| hold SNM, 30 samples, 1.08 V, ss and ff at -40 and 125 C | mean - 4 sigma 40 mV | 63.9 mV (mean 136.8 mV and sigma 18.2 mV at ss, -40 C; the other three points have means of 209.8 mV or more) | CI, extracted row |
+| read SNM, 30 samples, 1.32 V, ss and ff at -40 and 125 C | mean - 4 sigma 30 mV | 101.8 mV (the lowest mean, 169.1 mV at ff 125 C, less 4 times the highest sigma, 16.8 mV at ff -40 C) | CI, extracted row |
+| access, clock to Q from a standby row, 1.08 V | 8 ns | 5.23 ns ss, 3.95 tt, 4.16 fs, 3.82 sf, 3.09 ff | CI, extracted row |
+| active power, 50 MHz, tt, 1.2 V | 120 uW | 95.0 uW with 0 read errors; the bench drivers spend 4.27 uW more on the input pins | CI, extracted row |
+| senseamp_offset_sigma (project row), 30 samples | 25 mV | 12.30 tt, 12.05 ss, 10.32 ff, 11.81 sf, 10.94 fs | CI, schematic |
+| read_margin (project rows), split at SAE less the offset, 30 samples | mean - 4 sigma above 0 | 73.0 mV over all corners (lowest mean 206.8 mV at sf, highest sigma 33.4 mV at ss); by corner 147.0 mV tt, 89.7 ss, 205.0 ff, 105.1 sf, 143.7 fs | CI, extracted row |
+| row_leakage (row configuration), the row alone with its clamps shorted over warm | 3 or more | 6.46 tt, 19.21 ss, 6.49 ff, with every cell held | CI, extracted row |
+| row DRC (kit deck), LVS | 0 errors, match | 0 errors, match; 414.64 um2 | CI, layout |
 | model_access, logic_bench, logic_reset, flow_* | | not built | |
 
-The settled cell supply (VPWR - VGND of the worst row, at the standby operating point, from standby_op in the same run) is 657 mV at tt, 372 mV at ss, 554 mV at ff, 521 mV at sf and 428 mV at fs at 1.08 V. The access bench at 1.08 V (same run) puts VPWR within 2.6 mV and VGND within 5.6 mV of their supplies at wordline rise at every corner (within 0.6 and 4.7 mV at fs), VGND 165 to 235 mV above VSS at SAE, and a data-line split at SAE of 168.6 mV at ss, 175.6 tt, 188.1 ff, 156.9 sf and 204.1 fs.
+The settled cell supply (VPWR - VGND of the worst row, at the standby operating point, from standby_op in the same run) is 657 mV at tt, 372 mV at ss, 554 mV at ff, 521 mV at sf and 428 mV at fs at 1.08 V. The access bench at 1.08 V (same run) puts VPWR within 2.7 mV and VGND within 6.1 mV of their supplies at wordline rise at every corner (within 0.6 and 5.0 mV at fs), VGND 166 to 237 mV above VSS at SAE, and a data-line split at SAE of 162.4 mV at ss, 171.9 tt, 184.7 ff, 153.8 sf and 200.0 fs.
 
-Missed budget lines of the architecture, which are not locked limits: the settled cell supply is 372 mV at ss and 428 mV at fs against 0.45 V, the leakage ratio at sf is 3.26 against the 3.3 aimed at, and access at ss (5.28 ns) is over the 4.2 ns budget, because the bitline margin grew from 4 to 12 stages for the extracted row's bitlines (doc/notes/extracted-bitline-split.md).
+Missed budget lines of the architecture, which are not locked limits: the settled cell supply is 372 mV at ss and 428 mV at fs against 0.45 V, the leakage ratio at sf is 3.26 against the 3.3 aimed at, and access at ss (5.23 ns) is over the 4.2 ns budget, because the bitline margin grew from 4 to 12 stages for the extracted row's bitlines (doc/notes/extracted-bitline-split.md).
 
 ## Ports
 
@@ -126,9 +126,9 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 | retention | command, benches/retention.py | the standby operating point of the written checkerboard or its inverse, solved with every cell started at its written level (at vstandby when given, then the supply ramps to vdd), one read of each row (rows 0 to 7 on selects 0 and 2, rows 15 to 8 on selects 1 and 3, so every expected word differs from the one before, with the Q latches started opposite to the first), then every cell's storage nodes compared with the pattern |
 | standby_op | command, benches/standby_op.py | two operating points of the written checkerboard, rails started high and low |
 | leakage | command, benches/leakage.py | array current I(VDDA) + I(VDDB) + I(VDDW) warm and with every row's clamps shorted, periphery and total, from a transient that starts at the operating point |
-| hold_snm, read_snm | decks with tisane.snm_post | one extracted row with its VPWR and VGND held at their operating-point values by bench sources; butterfly of cell 1 by forcing its Q and QB by their extracted names, in standby (hold) or with the row open and the bitlines precharged, so the foot switch carries all 16 read currents (read) |
+| hold_snm, read_snm | decks with tisane.snm_post | one extracted row with its VPWR and VGND held at their operating-point values by bench sources; butterfly of cell 1 by forcing its Q and QB by their extracted names, each swept from the top rail down, in standby (hold) or with the row open and the bitlines precharged, so the foot switch carries all 16 read currents (read) |
 | access | command, benches/access.py | one read of a standby row whose Q latches start inverted; access time, VPWR and VGND at WL rise and at SAE, and the data-line split at SAE |
-| read_margin | command, benches/read_margin.py | one column with mismatch in every device: the extracted row with its cell reading on its read VGND, the other rows' cells and bitline wire on the column, the decoder, column mux, sense amplifier and timing block; prints the data-line split at SAE less the sense amplifier's offset in the same sample, found by bisection on forced data lines |
+| read_margin | command, benches/read_margin.py | one column with mismatch in every device: the extracted row with its cell reading on its read VGND, the other rows' cells and bitline wire on the column, the decoder, column mux, sense amplifier and timing block; prints the data-line split at SAE less the sense amplifier's offset in the same sample, found by bisection on forced data lines in a deck of its own with a 25 ps step |
 | power | deck (typed out by scripts/gen_power.py) | a write of one row and a read of the other in turn, with 1111 in one row and 0000 in the other so that Q toggles on every read, then the VDD power, the drivers' power on the input pins over 10 cycles and the reads in error |
 | senseamp_offset | deck | offset of the sense amplifier by bisection on the DL/DLB split |
 | row_leakage | deck, in signoff/tisane_row.toml | standby current of the extracted row alone with its clamps and with them shorted |
@@ -141,12 +141,12 @@ The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the b
 
 ## CPU time
 
-A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 17.7 to 19.1 s of CPU and 846 to 917 Newton iterations in the function runs that reached their end, and 18.1 to 22.4 s in the retention runs, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of df88ee5, where up to eight simulations shared the 8 cores. With the 50 ps step over the whole run, the CI run of 53af7c0 had cost 24.4 to 28.7 s a cycle on the schematic row. The architecture's budget of 12 s a cycle is not met, because inside the 50 ps window each step takes about five Newton iterations. The power run at reltol 1e-4 took 52.6 s and 1,924 iterations a cycle on its own. The 25 ps step and the window at the clock's fall, which came after that run, cost more: the retention run at ss, 1.08 V, pattern 0 took 32.8 s a cycle by hand with `signoff sim`, against 21.7 to 22.4 s for the other retention runs at ss in that CI run.
+A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 28.6 to 33.1 s of CPU and 1,290 to 1,519 Newton iterations in the function runs (ss the most), 27.9 to 35.2 s in the retention runs, and 48.5 s and 2,093 iterations in the power run at reltol 1e-4, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of fc5106d, where up to eight simulations shared the 8 cores. The architecture's budget of 12 s a cycle is not met. Inside the 25 ps windows after each access edge and around the clock's fall, which keep the transients on the extracted row from stopping (doc/notes/opening-step-window.md), each step takes about five Newton iterations. The 150 read_margin samples took 225 minutes of CPU in that run, 90 s each on average, most of it in the eight steps of the offset search.
 
-CI took 4,082 s (68 minutes) of wall time on 8 cores in the CI run of df88ee5 on 2026-12-25 (`ci wall time` in its log), against the specification's aim of 30 minutes and the 120 minutes allowed. The function run at ss took most of it, and the 150 read_margin samples cost about 3 hours of CPU.
+CI took 5,699 s (95 minutes) of wall time on 8 cores in the CI run of fc5106d on 2026-12-26 (`ci wall time` in its log), within the 120 minutes allowed, and over both the specification's aim of 30 minutes and the 60 minutes that the plan for this stage aimed at. The function run at ss (about 68 minutes) is the longest single run.
 
 ## Open items
 
-Every row that is not met and every part of the specification that is not built yet is listed in signoff/pending, with its reason. CI prints that list. The transients that stopped at ss and ff, the two hold_snm samples without an operating point and the read_margin samples that need gmin stepping are not on that list, because they are rows that were met before and must be repaired, not waived.
+Every row that is not met and every part of the specification that is not built yet is listed in signoff/pending, with its reason. CI prints that list.
 
 Design failures met on the way are kept as short notes in doc/notes/. The design review table is doc/design_review.rst.

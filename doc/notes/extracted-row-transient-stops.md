@@ -16,3 +16,7 @@ The same CI run also left two hold_snm samples at ss, -40 C (16 and 26) without 
 Two changes were tried by hand on the retention run that stopped, at ss, 1.08 V, pattern 0, with `signoff sim signoff/tisane.toml retention --corner ss --at vdd=1.08 --at pattern=0`. With the step in the window held to 25 ps instead of 50 ps, it ran to its end with no bit error, at 28.2 s of CPU a cycle against 22 s. At reltol 1e-4 it also ran to its end with no bit error, at 49.7 s a cycle. With 25 ps and a second window around the clock's fall, which the function stop at ss calls for, it ran to its end with no bit error at 32.8 s a cycle. That last recipe is what the macro benches now use.
 
 With that recipe the function bench ran to its end at ss and at ff, by hand with `signoff sim signoff/tisane.toml function --corner X`, three simulations on the machine. Both had 0 bit errors, 0 cell errors, 0 reset errors and 0 rows left selected. The run at ss took 31.5 s and 1,519 iterations a cycle, and the run at ff 26.6 s and 1,290.
+
+## Result
+
+In the CI run of fc5106d on 2026-12-26, with the 25 ps step, the window at the clock's fall and power at reltol 1e-4, every macro transient ran to its end: function at all five corners, the 20 retention runs and the two at 0.95 V, power and access, with no bit, cell or read error. A function cycle cost 28.6 to 33.1 s of CPU there, against 17.7 to 19.1 s with the 50 ps window in the CI run of df88ee5.
