@@ -11,7 +11,7 @@ The CI run of df88ee5 on 2026-12-25 (extracted row in all 16 places, bitline mar
 
 The same benches on the schematic row, with a bitline margin of 4 stages and the window closing at 5.0 ns, had run to their end at every corner (see the note on the step window), so the stops are not a matter of the window alone: three of the four fell where the step was already held to 50 ps. The access bench, which reads at reltol 1e-4, never stopped. The power bench now runs at reltol 1e-4 too, at about twice the CPU per cycle. The function bench cannot take that cost within CI's time, so a cure for the function and retention runs at ss and ff is still to be found.
 
-The same CI run also left two hold_snm samples at ss, -40 C (16 and 26) without an operating point, and five read_margin samples (tt 13, ff 25 and 29, sf 6 and 27) without a figure, the latter because an operating point of the read deck needed gmin stepping, which the bench counts as a failed simulation.
+The same CI run also left two hold_snm samples at ss, -40 C (16 and 26) without an operating point, and five read_margin samples (tt 13, ff 25 and 29, sf 6 and 27) without a figure. At the time this was put down to an operating point of the read deck that needed gmin stepping; hand runs later showed that this held only for tt 13, whose offset search needed it, and that the other four searches stopped with 'timestep too small' at a 50 ps step (see the note on the read margin bench's operating point).
 
 Two changes were tried by hand on the retention run that stopped, at ss, 1.08 V, pattern 0, with `signoff sim signoff/tisane.toml retention --corner ss --at vdd=1.08 --at pattern=0`. With the step in the window held to 25 ps instead of 50 ps, it ran to its end with no bit error, at 28.2 s of CPU a cycle against 22 s. At reltol 1e-4 it also ran to its end with no bit error, at 49.7 s a cycle. With 25 ps and a second window around the clock's fall, which the function stop at ss calls for, it ran to its end with no bit error at 32.8 s a cycle. That last recipe is what the macro benches now use.
 
