@@ -131,12 +131,8 @@ def circuit(clock=True, search=False):
               "XBCLK clk in_clk vbench 0 sg13g2_buf_1",
               "XBCEQ ceq in_ceq vbench 0 sg13g2_buf_1",
               "XBWEQ weq in_weq vbench 0 sg13g2_buf_1"]
-    for bit, (read_bit, search_bit) in enumerate(zip(address_bits(), address_bits(SEARCH_ROW))):
-        if read_bit == search_bit:
-            level = "{vdd}" if read_bit else "0"
-        else:
-            level = "{vdd * search}" if search_bit else "{vdd * (1 - search)}"
-        lines.append(f"VA{bit} in_a{bit} 0 {level}")
+    for bit, level in enumerate(address_bits(SEARCH_ROW if search else ROW)):
+        lines.append(f"VA{bit} in_a{bit} 0 {'{vdd}' if level else '0'}")
         lines.append(f"XBA{bit} a{bit} in_a{bit} vbench 0 sg13g2_buf_1")
     for bit in range(DATA_BITS):
         lines.append(f"VD{bit} in_d{bit} 0 0")
@@ -144,8 +140,7 @@ def circuit(clock=True, search=False):
         lines.append(f"XL{bit} load{bit} loadb{bit} 0 q{bit} vbench vbench 0 sg13g2_dfrbp_1")
 
     # the split is forced as in the offset bench: shift - range, never a negative parameter
-    force, row = ("1", "1") if search else ("1e17", "0")
-    lines += [f".param shift={RANGE:g} force={force} search={row}",
+    lines += [f".param shift={RANGE:g} force={'1' if search else '1e17'}",
               f".param low_dl={{max({RANGE:g} - shift, 0)}}",
               f".param low_dlb={{max(shift - {RANGE:g}, 0)}}",
               "VFDL fdl 0 {vdd - low_dl}",
@@ -298,17 +293,19 @@ def main():
     relaxed = standby.relax("relax", quiet, ties, settled, SOURCE_NODES)
 
     found = standby.measure("read", read_deck(relaxed), FIGURES)
-    found.update(standby.measure("search", search_deck(relaxed, found["mid"], found["sample_at_ns"]),
-                                 ("offset_mv", "search_steps"), gmin_stepping=True))
     if found["lost"]:
         sys.exit(f"read_margin: {found['lost']:g} cells below half their cell supply at the standby point")
     # the transient solves its own operating point, which must be the one checked
     if found["start_moved_mv"] > 1:
         sys.exit(f"read_margin: the read started {found['start_moved_mv']:.1f} mV of VGND away from the standby point")
-    if found["search_steps"] != STEPS:
-        sys.exit(f"read_margin: the offset search stopped after {found['search_steps']:g} steps")
     if not found["read_one"]:
         sys.exit("read_margin: the read returned 0 where the cell holds 1")
+
+    # the search runs only for a read that stands
+    found.update(standby.measure("search", search_deck(relaxed, found["mid"], found["sample_at_ns"]),
+                                 ("offset_mv", "search_steps"), gmin_stepping=True))
+    if found["search_steps"] != STEPS:
+        sys.exit(f"read_margin: the offset search stopped after {found['search_steps']:g} steps")
 
     # a 1 is read, so the margin is the split above the offset
     print(f"margin_mv = {found['split_mv'] - found['offset_mv']:.2f}")

@@ -81,6 +81,11 @@ GMIN_STEPPING_FOUND = re.compile(r"^Note: (Starting dynamic gmin stepping|Dynami
                                  re.MULTILINE)
 
 
+def failed(log, gmin_stepping=False):
+    """Whether a log reports a failure; with gmin_stepping, an operating point that gmin stepping found is none."""
+    return FAILURES.search(GMIN_STEPPING_FOUND.sub("", log) if gmin_stepping else log) is not None
+
+
 def run(name, lines, gmin_stepping=False):
     """Run one deck in the current folder; exit when ngspice reports any failure.
 
@@ -92,8 +97,7 @@ def run(name, lines, gmin_stepping=False):
     log = result.stdout + result.stderr
     with open(f"{name}.log", "w") as handle:
         handle.write(log)
-    judged = GMIN_STEPPING_FOUND.sub("", log) if gmin_stepping else log
-    if result.returncode != 0 or FAILURES.search(judged):
+    if result.returncode != 0 or failed(log, gmin_stepping):
         sys.exit(f"{name}: simulation failed, see {os.getcwd()}/{name}.log")
     return log
 

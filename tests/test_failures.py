@@ -7,7 +7,7 @@ import standby  # noqa: E402
 
 
 def judged(log):
-    return standby.FAILURES.search(standby.GMIN_STEPPING_FOUND.sub("", log)) is not None
+    return standby.failed(log, gmin_stepping=True)
 
 
 def test_gmin_stepping_fails_a_plain_deck():
