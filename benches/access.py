@@ -105,9 +105,9 @@ def read_deck(circuit, relaxed):
     return lines
 
 
-def main():
-    os.chdir(os.environ.get("SIGNOFF_DIR", os.getcwd()))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def read_standby_row(vdd):
+    """Settle the macro in standby, read ROW, and return the read deck's figures and CPU
+    seconds; exits on a read that does not stand."""
     circuit = includes() + macro() + ["VDD vdd 0 {vdd}"] + sources([read(word(ROW, SELECT))])
 
     # standby point: periphery settled on tied rails, ties opened, then a true op
@@ -135,6 +135,12 @@ def main():
                  if (found[f"op_q{bit}"] > vdd / 2) == one]
     if unchanged:
         sys.exit(f"access: Q{', Q'.join(map(str, unchanged))} already held the word read")
+    return found, cpu
+
+
+def main():
+    os.chdir(os.environ.get("SIGNOFF_DIR", os.getcwd()))
+    found, cpu = read_standby_row(float(os.environ["SIGNOFF_VDD"]))
 
     print(f"t_access_ns = {found['t_access_ns']:.4f}")
     print(f"vpwr_at_wl_mv = {found['vpwr_at_wl_mv']:.3f}")

@@ -11,6 +11,7 @@ module tisane #(
   parameter real T_CLK_SAE    = 3.30,   // timing's replica path to SAE, and WEN in a write
   parameter real T_CLK_END    = 5.00,   // timing ends the pulse, SEL falls
   parameter real SPLIT_RATE   = 150.0,  // data-line split of a cell on its read VGND, mV/ns
+  parameter real SPLIT_LAG    = 0.10,   // WL rise to the start of that split
   parameter real SPLIT_LOW    = 25.0,   // mV, at which T_SENSE_LOW is taken
   parameter real SPLIT_HIGH   = 100.0,  // mV, at which T_SENSE_HIGH is taken
   parameter real T_SENSE_LOW  = 0.90,   // SAE to Q with SPLIT_LOW at the sense amplifier
@@ -105,26 +106,36 @@ module tisane #(
       if (!sel[row]) stand_by(row);
   end
 
-  // the self-timed access
+  // the self-timed access; CEQ starts the pulse, and the decoder, the write drivers and the
+  // column mux take AQ, DQ and WEQ as they stand during it
   always @(posedge CLK) begin
     #(T_CLK_AQ);
-    if (CEQ === 1'b1) access(AQ[5:2], AQ[1:0], WEQ, DQ);
+    if (CEQ === 1'b1) access();
     else if (CEQ !== 1'b0) Q <= #(T_CLK_SAE - T_CLK_AQ) 'x;
   end
 
-  task automatic access(logic [3:0] row, logic [1:0] select, logic write, logic [3:0] data);
+  // a word whose address moved under an open row is written into both places
+  task automatic spoil(logic [3:0] row, logic [1:0] select);
+    for (int bit_index = 0; bit_index < 4; bit_index++)
+      cells[row][4 * bit_index + select] = 1'bx;
+  endtask
+
+  task automatic access();
     real opened;
-    logic [3:0] word;
+    logic [3:0] row, word;
+    logic [1:0] select;
+    logic write;
 
     #(T_CLK_ACC - T_CLK_AQ) acc = 1;
+    #(T_ACC_SEL);
+    {row, select, write} = {AQ, WEQ};
     if (^{row, select, write} === 1'bx) begin
       for (int index = 0; index < ROWS; index++) cells[index] = 'x;
-      Q <= #(T_CLK_SAE - T_CLK_ACC) 'x;
-      #(T_CLK_END - T_CLK_ACC) acc = 0;
+      Q <= #(T_CLK_SAE - T_CLK_ACC - T_ACC_SEL) 'x;
+      #(T_CLK_END - T_CLK_ACC - T_ACC_SEL) acc = 0;
       return;
     end
-
-    #(T_ACC_SEL) sel[row] = 1;
+    sel[row] = 1;
     opened = $realtime;
 
     #(T_SEL_WL) wl = 1;
@@ -135,11 +146,16 @@ module tisane #(
     if (VDD - vpwr_at_wl > V_RAIL_OK || vgnd_at_wl - VSS > V_RAIL_OK) rail_hazards++;
 
     // the data phase starts at the replica's time, whatever the bitlines did
-    split_at_sae = SPLIT_RATE * (T_CLK_SAE - T_CLK_ACC - T_ACC_SEL - T_SEL_WL);
+    split_at_sae = SPLIT_RATE * (T_CLK_SAE - T_CLK_ACC - T_ACC_SEL - T_SEL_WL - SPLIT_LAG);
     #(T_CLK_SAE - T_CLK_ACC - T_ACC_SEL - T_SEL_WL) sae = 1;
-    if (write) begin
+    if ({AQ, WEQ} !== {row, select, write}) begin
+      spoil(row, select);
+      if (^AQ !== 1'bx) spoil(AQ[5:2], AQ[1:0]);
+      else for (int index = 0; index < ROWS; index++) cells[index] = 'x;
+      Q <= #(sense_time(SPLIT_MIN)) 'x;
+    end else if (write) begin
       for (int bit_index = 0; bit_index < 4; bit_index++)
-        cells[row][4 * bit_index + select] = data[bit_index];
+        cells[row][4 * bit_index + select] = DQ[bit_index];
     end else begin
       for (int bit_index = 0; bit_index < 4; bit_index++)
         word[bit_index] = cells[row][4 * bit_index + select];
