@@ -68,7 +68,7 @@ RST_N is a synchronous clear. It is taken only at a rising CLK edge, so AQ, DQ a
 
 ## Blocks
 
-The row's leaf cells and the row itself are xschem schematics drawn by hand in cells/, with the reason for each size beside the device. The periphery leaf cells (predec, rowgate, csinv, precharge, colmux, writedriver, senseamp) are typed out by scripts/gen_periphery_cells.py, and timing by scripts/gen_timing.py, which copies the wordline driver's devices from its netlist into the wordline replica. These two scripts write leaf cells, which the project's rules do not allow; the periphery is still to be redrawn by hand. The levels above the leaf cells are SPICE in spice/.
+Every leaf cell is an xschem schematic drawn by hand in cells/, with the reason for each size beside the device. Timing places the row's own wordline driver as its wordline replica, so the replica follows any change to the driver, and its delay chains are rows of delaystage, a stacked minimum inverter. The levels above the leaf cells are SPICE in spice/.
 
 | block | kind | source |
 |---|---|---|
@@ -84,6 +84,7 @@ The row's leaf cells and the row itself are xschem schematics drawn by hand in c
 | writedriver | NMOS pull-down of DL or DLB while WEN | cells/writedriver.sch |
 | senseamp | latch-type sense amplifier with PMOS isolation, SR latch and Q driver | cells/senseamp.sch |
 | timing | self-timed access pulse with clock-to-Q and wordline replicas | cells/timing.sch |
+| delaystage | stacked minimum inverter, the stage of timing's delay chains | cells/delaystage.sch |
 | sram_ctrl | input registers, synthesised by Yosys onto the kit's sg13g2 standard cells | rtl/sram_ctrl.sv |
 | array | 16 rows (typed out by scripts/gen_array.py) | spice/array.spice |
 | decoder, column | predecoders and row gates, precharge, mux, write drivers and sense amplifiers | spice/decoder.spice, spice/column.spice |
