@@ -144,12 +144,14 @@ module logic_tb;
       read(6'(address));
     end
 
-    // RST_N falls inside a write's pulse and is taken at the next edge, with CE and WE
-    // still high for another word, so the write completes and nothing else changes
+    // RST_N falls in the data phase of a write, midway from SAE to the end of the model's
+    // pulse, and is taken at the next edge with CE and WE still high for another word, so
+    // the write completes and nothing else changes
     write(6'd0, 4'b0011);
     write(6'd42, 4'b0000);
     read(6'd42);
-    cycle(1'b1, 1'b1, 6'd42, 4'b1111, 1'b1, PERIOD / 2, PERIOD / 2, 2.0);
+    cycle(1'b1, 1'b1, 6'd42, 4'b1111, 1'b1, PERIOD / 2, PERIOD / 2,
+          (dut.T_CLK_SAE + dut.T_CLK_END) / 2);
     cycle(1'b1, 1'b1, 6'd21, 4'b1100, 1'b0);
     idle();
     read(6'd42);
