@@ -41,7 +41,7 @@ def data_lines(bit):
     return f"v({CORE}.xcolumn.dl{bit})", f"v({CORE}.xcolumn.dlb{bit})"
 
 
-def read_deck(circuit, relaxed):
+def read_deck(circuit, relaxed, stop=STOP):
     wl = f"v({rail(CORE, 'wl', ROW)})"
     vpwr = f"v({rail(CORE, 'vpwr', ROW)})"
     vgnd = f"v({rail(CORE, 'vgnd', ROW)})"
@@ -63,7 +63,7 @@ def read_deck(circuit, relaxed):
     lines += ["save v(vbench) v(vdd) v(clk) " + outputs + f" {wl} {sae} " + lines_of_data,
               "save " + " ".join(f"v({node})" for node in standby.storage_nodes(CORE)),
               READ_TOLERANCE]
-    lines += transient(STOP, [edge_time(0)])
+    lines += transient(stop, [edge_time(0)])
     lines += standby.hold_checks(CORE, standby.checkerboard, "[0]")
     lines += ["let start_weak_cells = weak_cells", f"let start_vpwr = {vpwr}[0]",
               f"let start_vgnd = {vgnd}[0]", "print start_weak_cells start_vpwr start_vgnd",
@@ -105,9 +105,9 @@ def read_deck(circuit, relaxed):
     return lines
 
 
-def read_standby_row(vdd):
-    """Settle the macro in standby, read ROW, and return the read deck's figures and CPU
-    seconds; exits on a read that does not stand."""
+def read_standby_row(vdd, stop=STOP):
+    """Settle the macro in standby, read ROW until stop (ns), and return the read deck's
+    figures and CPU seconds; exits on a read that does not stand."""
     circuit = includes() + macro() + ["VDD vdd 0 {vdd}"] + sources([read(word(ROW, SELECT))])
 
     # standby point: periphery settled on tied rails, ties opened, then a true op
@@ -121,7 +121,7 @@ def read_standby_row(vdd):
              "vpwr_at_sae_mv", "vgnd_at_sae_mv", "dl_split_at_sae_mv", "short"]
     names += [f"op_q{bit}" for bit in range(DATA_BITS)]
     before = standby.child_cpu_seconds()
-    found = standby.measure("access", read_deck(circuit, relaxed), names)
+    found = standby.measure("access", read_deck(circuit, relaxed, stop), names)
     cpu = standby.child_cpu_seconds() - before
     if found["short"]:
         sys.exit("access: the read stopped before its end")

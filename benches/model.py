@@ -21,7 +21,11 @@ from benchgen import ADDRESS_BITS, DATA_BITS, ROWS, STDCELL_SPICE  # noqa: E402
 ROW = access.ROW
 SELECT = access.SELECT
 EDGES = (2.0, 22.0)
-CONTROL_STOP = 30.0
+
+# Both the control path and the transistor read run until just before the next rising
+# edge, so that a late SAE is still measured and judged against the access limit.
+CONTROL_STOP = EDGES[1] + 19.0
+READ_STOP = access.edge_time(0) + 19.0
 
 # data-line split taken this long after WL rise, twice, for its rate and its lag
 SPLIT_TIMES = (0.3, 0.8)
@@ -67,9 +71,11 @@ def control_deck(vdd):
     for index in range(16):
         lines += [f"CBL{index} bl{index} 0 100f", f"CBLB{index} blb{index} 0 100f"]
 
-    # rows start deselected, or the first Newton step meets a singular matrix in the drivers
+    # The deck starts from these levels with no operating point, because at ss and -40 C the
+    # point found none even with gmin stepping; the first edge sets the registers, and the
+    # second comes 20 ns later.
     for row in range(ROWS):
-        lines.append(f".nodeset v(sel{row})=0 v(selb{row})={vdd:g} v(wl{row})=0 "
+        lines.append(f".ic v(sel{row})=0 v(selb{row})={vdd:g} v(wl{row})=0 "
                      f"v(xdriver{row}.seld)=0 v(xdriver{row}.wlb)={vdd:g} v(xdriver{row}.wp)={vdd:g} "
                      f"v(xdriver{row}.dp1)={vdd:g} v(xdriver{row}.dp2)={vdd:g}")
     lines += ["CACC acc 0 4f", "CPREB preb 0 8f", "CWEN wen 0 8f", "CSAE sae 0 8f"]
@@ -98,7 +104,7 @@ def control_deck(vdd):
     after = f"td={second - 1:g}n"
     lines += [".control", "set num_threads=1", access.READ_TOLERANCE,
               "save v(vbench) v(clk) v(acc) v(sae) v(sel{}) {}".format(ROW, " ".join(f"v(aq{bit})" for bit in range(ADDRESS_BITS))),
-              f"tran 10p {CONTROL_STOP:g}n 0 50p",
+              f"tran 10p {CONTROL_STOP:g}n 0 50p uic",
               "let half = v(vbench)[0] / 2",
               f"meas tran clk_edge when v(clk)=half rise=1 {after}",
               f"meas tran acc_rise when v(acc)=half rise=1 {after}",
@@ -139,23 +145,29 @@ def row_deck(relaxed):
               "let start_moved_mv = 1e3 * abs(v(vgnd)[0] - $vgnd_op)",
               "let split = v(xcolumn.dl0) - v(xcolumn.dlb0)",
               "let pwr_drop = level - v(vpwr)",
-              "let pwr_target = (level - $vpwr_op) / exp(1)",
-              "let gnd_target = $vgnd_op / exp(1)",
+              "let pwr_first = (level - $vpwr_op) / exp(1)",
+              "let pwr_third = (level - $vpwr_op) / exp(3)",
+              "let gnd_first = $vgnd_op / exp(1)",
+              "let gnd_third = $vgnd_op / exp(3)",
               "meas tran sel_rise when v(sel0)=mid rise=1",
               "meas tran wl_rise when v(wl)=mid rise=1",
-              "meas tran pwr_recovered when pwr_drop=pwr_target fall=1",
-              "meas tran gnd_recovered when v(vgnd)=gnd_target fall=1",
+              "meas tran pwr_at_first when pwr_drop=pwr_first fall=1",
+              "meas tran pwr_at_third when pwr_drop=pwr_third fall=1",
+              "meas tran gnd_at_first when v(vgnd)=gnd_first fall=1",
+              "meas tran gnd_at_third when v(vgnd)=gnd_third fall=1",
               f"let early_at = wl_rise + {early:g}e-9",
               f"let late_at = wl_rise + {late:g}e-9",
               "meas tran split_early find split at=early_at",
               "meas tran split_late find split at=late_at",
               "let t_sel_wl = 1e9 * (wl_rise - sel_rise)",
-              "let tau_vpwr = 1e9 * (pwr_recovered - sel_rise)",
-              "let tau_vgnd = 1e9 * (gnd_recovered - sel_rise)",
+              "let tau_vpwr = 1e9 * (pwr_at_third - pwr_at_first) / 2",
+              "let tau_vgnd = 1e9 * (gnd_at_third - gnd_at_first) / 2",
+              "let t_vpwr_delay = 1e9 * (pwr_at_first - sel_rise) - tau_vpwr",
+              "let t_vgnd_delay = 1e9 * (gnd_at_first - sel_rise) - tau_vgnd",
               f"let split_rate = 1e3 * (split_late - split_early) / {late - early:g}",
               f"let split_lag = {early:g} - 1e3 * split_early / split_rate",
               "let cell_supply = $vpwr_op - $vgnd_op",
-              "print t_sel_wl tau_vpwr tau_vgnd split_rate split_lag cell_supply start_moved_mv",
+              "print t_sel_wl tau_vpwr tau_vgnd t_vpwr_delay t_vgnd_delay split_rate split_lag cell_supply start_moved_mv",
               ".endc", ".end"]
     return lines
 
@@ -227,11 +239,8 @@ def main():
     os.chdir(os.environ.get("SIGNOFF_DIR", os.getcwd()))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # the control path's starting point is no standby state, and the first edge resets it,
-    # so an operating point that gmin stepping found is taken
     control = standby.measure("control", control_deck(vdd),
-                              ("t_clk_aq", "t_clk_acc", "t_acc_sel", "t_clk_sae", "t_clk_end"),
-                              gmin_stepping=True)
+                              ("t_clk_aq", "t_clk_acc", "t_acc_sel", "t_clk_sae", "t_clk_end"))
 
     # the column's standby point, as the read margin bench finds it
     ties = [("vpwr", "vdd"), ("vgnd", "0")]
@@ -239,7 +248,7 @@ def main():
     settled = standby.settle("settle", quiet, ties, column.start_levels(vdd))
     relaxed = standby.relax("relax", quiet, ties, settled, column.SOURCE_NODES)
     row = standby.measure("row", row_deck(relaxed),
-                          ("lost", "t_sel_wl", "tau_vpwr", "tau_vgnd", "split_rate", "split_lag",
+                          ("lost", "t_sel_wl", "tau_vpwr", "tau_vgnd", "t_vpwr_delay", "t_vgnd_delay", "split_rate", "split_lag",
                            "cell_supply", "start_moved_mv"))
     if row["lost"]:
         sys.exit(f"model: {row['lost']:g} cells of the column below half their cell supply at standby")
@@ -258,6 +267,8 @@ def main():
         "T_SEL_WL": row["t_sel_wl"],
         "TAU_VPWR": row["tau_vpwr"],
         "TAU_VGND": row["tau_vgnd"],
+        "T_VPWR_DELAY": row["t_vpwr_delay"],
+        "T_VGND_DELAY": row["t_vgnd_delay"],
         "T_CLK_SAE": control["t_clk_sae"],
         "T_CLK_END": control["t_clk_end"],
         "SPLIT_RATE": row["split_rate"],
@@ -276,7 +287,7 @@ def main():
         sys.exit(f"model: the model read {model['read_errors']:g} wrong bits and lost "
                  f"{model['lost_rows']:g} rows, see model.log")
 
-    transistor, _ = access.read_standby_row(vdd)
+    transistor, _ = access.read_standby_row(vdd, READ_STOP)
     measured = transistor["t_access_ns"]
 
     for name, value in params.items():

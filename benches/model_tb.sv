@@ -15,11 +15,12 @@ module model_tb;
   logic [3:0] Q;
   real        VDD = `VDD_BENCH, VSS = 0.0;
   real        edge_time, last_change;
-  int         read_errors = 0;
+  int         read_errors = 0, hazards_before, weak_before;
 
   tisane #(
     .T_CLK_AQ(`T_CLK_AQ), .T_CLK_ACC(`T_CLK_ACC), .T_ACC_SEL(`T_ACC_SEL), .T_SEL_WL(`T_SEL_WL),
-    .TAU_VPWR(`TAU_VPWR), .TAU_VGND(`TAU_VGND), .T_CLK_SAE(`T_CLK_SAE), .T_CLK_END(`T_CLK_END),
+    .TAU_VPWR(`TAU_VPWR), .TAU_VGND(`TAU_VGND),
+    .T_VPWR_DELAY(`T_VPWR_DELAY), .T_VGND_DELAY(`T_VGND_DELAY), .T_CLK_SAE(`T_CLK_SAE), .T_CLK_END(`T_CLK_END),
     .SPLIT_RATE(`SPLIT_RATE), .SPLIT_LAG(`SPLIT_LAG), .SPLIT_LOW(`SPLIT_LOW), .SPLIT_HIGH(`SPLIT_HIGH),
     .T_SENSE_LOW(`T_SENSE_LOW), .T_SENSE_HIGH(`T_SENSE_HIGH),
     .V_CHAR(`V_CHAR), .V_CELL_SB(`V_CELL_SB), .V_HOLD(`V_HOLD)
@@ -50,6 +51,8 @@ module model_tb;
     if (Q !== ~WORD) read_errors += 4;
 
     // the read of the standby row
+    hazards_before = dut.rail_hazards;
+    weak_before = dut.weak_reads;
     cycle(1, 0, READ_ADDRESS, '0);
     @(posedge CLK);
     edge_time = $realtime;
@@ -63,8 +66,8 @@ module model_tb;
     $display("split_at_sae_mv = %.3f", dut.split_at_sae);
     $display("vpwr_at_wl_mv = %.3f", 1e3 * (VDD - dut.vpwr_at_wl));
     $display("vgnd_at_wl_mv = %.3f", 1e3 * (dut.vgnd_at_wl - VSS));
-    $display("rail_hazards = %0d", dut.rail_hazards);
-    $display("weak_reads = %0d", dut.weak_reads);
+    $display("rail_hazards = %0d", dut.rail_hazards - hazards_before);
+    $display("weak_reads = %0d", dut.weak_reads - weak_before);
     $display("lost_rows = %0d", dut.lost_rows);
     $finish;
   end

@@ -6,6 +6,8 @@ module tisane #(
   parameter real T_CLK_ACC    = 0.80,   // timing's replica of the clock-to-Q, then ACC
   parameter real T_ACC_SEL    = 0.50,   // predecoder and row gate
   parameter real T_SEL_WL     = 1.00,   // wordline hold-back and driver
+  parameter real T_VPWR_DELAY = 0.10,   // SEL to the head switch's turn-on, through SELB
+  parameter real T_VGND_DELAY = 0.05,   // SEL to the foot switch's turn-on
   parameter real TAU_VPWR     = 0.10,   // rail recovery through the head switch
   parameter real TAU_VGND     = 0.10,   // rail recovery through the foot switch
   parameter real T_CLK_SAE    = 3.30,   // timing's replica path to SAE, and WEN in a write
@@ -80,8 +82,9 @@ module tisane #(
     end
   endtask
 
-  function automatic real recovered(real start, real target, real tau, real elapsed);
-    return target + (start - target) * $exp(-elapsed / tau);
+  function automatic real recovered(real start, real target, real delay, real tau, real elapsed);
+    if (elapsed < delay) return start;
+    return target + (start - target) * $exp(-(elapsed - delay) / tau);
   endfunction
 
   initial begin
@@ -139,8 +142,8 @@ module tisane #(
     opened = $realtime;
 
     #(T_SEL_WL) wl = 1;
-    vpwr_at_wl = recovered(vpwr[row], VDD, TAU_VPWR, $realtime - opened);
-    vgnd_at_wl = recovered(vgnd[row], VSS, TAU_VGND, $realtime - opened);
+    vpwr_at_wl = recovered(vpwr[row], VDD, T_VPWR_DELAY, TAU_VPWR, $realtime - opened);
+    vgnd_at_wl = recovered(vgnd[row], VSS, T_VGND_DELAY, TAU_VGND, $realtime - opened);
     vpwr[row] = VDD;
     vgnd[row] = VSS;
     if (VDD - vpwr_at_wl > V_RAIL_OK || vgnd_at_wl - VSS > V_RAIL_OK) rail_hazards++;
@@ -169,7 +172,16 @@ module tisane #(
       Q <= #(t_sense) word;
     end
 
+    // the write drivers and the decoder stay on the registers until the pulse ends
     #(T_CLK_END - T_CLK_SAE);
+    if (AQ !== {row, select}) begin
+      spoil(row, select);
+      if (^AQ !== 1'bx) spoil(AQ[5:2], AQ[1:0]);
+      else for (int index = 0; index < ROWS; index++) cells[index] = 'x;
+    end else if (write) begin
+      for (int bit_index = 0; bit_index < 4; bit_index++)
+        cells[row][4 * bit_index + select] = WEQ === 1'b1 ? DQ[bit_index] : 1'bx;
+    end
     acc = 0;
     sel[row] = 0;
     wl = 0;

@@ -28,4 +28,4 @@ The last row is the design. Its figures at every corner are in the table below (
 | sf, 1.08 V, 125 C | 3.34 | 0.52 V | |
 | fs, 1.08 V, 125 C | 6.29 | 0.43 V | |
 
-The narrower wordline pull-up slows the wordline, which lets the rails recover further before it rises. At fs, 1.08 V and 125 C the access bench gives VPWR 1.0 mV and VGND 2.7 mV from their supplies at wordline rise, so the hold-back is unchanged, and the access time at ss is 4.23 ns. The timing block's copy of the wordline driver still carries the first-cut 0.5 um pull-up, so the wordline replica is now faster than the row's wordline until the timing schematic is typed out again. That costs read margin: at ss, nominal, read_margin gave a data-line split at SAE of 212 mV, against 318 mV with the 0.5 um pull-up in both the row and the replica, because SAE now follows WL by 959 ps instead of 1,123 ps (schematic).
+The narrower wordline pull-up slows the wordline, which lets the rails recover further before it rises. At fs, 1.08 V and 125 C the access bench gives VPWR 1.0 mV and VGND 2.7 mV from their supplies at wordline rise, so the hold-back is unchanged, and the access time at ss is 4.23 ns. The timing block's copy of the wordline driver still carries the first-cut 0.5 um pull-up, so the wordline replica is now faster than the row's wordline until the timing schematic is typed out again. The timing block now places the wldriver symbol as its replica, so the two can no longer differ. That costs read margin: at ss, nominal, read_margin gave a data-line split at SAE of 212 mV, against 318 mV with the 0.5 um pull-up in both the row and the replica, because SAE now follows WL by 959 ps instead of 1,123 ps (schematic).
