@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tisane import snm_post
-from tisane.snm import CurveError, lobes
+from tisane.snm import CurveError, lobes, squares
 
 SUPPLY = 1.0
 SWEEP = np.linspace(0.0, SUPPLY, 1001)
@@ -85,6 +85,28 @@ def test_piecewise_linear_inverter_known_square():
     result = lobes(*butterfly(ramp(0.5, 2.0), ramp(0.5, 2.0)))
     assert result.hold0 == pytest.approx(0.25, abs=2e-3)
     assert result.hold1 == pytest.approx(0.25, abs=2e-3)
+
+
+def test_known_square_corners():
+    result = squares(*butterfly(ramp(0.5, 2.0), ramp(0.5, 2.0)))
+    assert (result.hold0.q, result.hold0.qb) == pytest.approx((0.0, 0.75), abs=2e-3)
+    assert (result.hold1.q, result.hold1.qb) == pytest.approx((0.75, 0.0), abs=2e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_unequal_squares_touch_both_curves(swap):
+    # each square's corner nearest the origin lies on one curve and the far corner on the other
+    first, second = ramp(0.45, 4.0), ramp(0.55, 6.0)
+    if swap:
+        first, second = second, first
+    result = squares(*butterfly(first, second))
+    assert result.hold0.side == pytest.approx(lobes(*butterfly(first, second)).hold0, abs=1e-12)
+    zero, one = result.hold0, result.hold1
+    assert zero.side != pytest.approx(one.side, abs=0.02)
+    assert zero.q == pytest.approx(float(second(zero.qb)), abs=3e-3)
+    assert zero.qb + zero.side == pytest.approx(float(first(zero.q + zero.side)), abs=3e-3)
+    assert one.qb == pytest.approx(float(first(one.q)), abs=3e-3)
+    assert one.q + one.side == pytest.approx(float(second(one.qb + one.side)), abs=3e-3)
 
 
 def test_pair_below_unity_loop_gain_is_refused():

@@ -6,6 +6,9 @@ import numpy as np
 
 Lobes = namedtuple("Lobes", ["hold0", "hold1"])
 
+# side of a lobe's largest square, and its corner nearest the origin (Q, QB)
+Square = namedtuple("Square", ["side", "q", "qb"])
+
 
 class CurveError(ValueError):
     pass
@@ -28,8 +31,8 @@ def _check_curve(forced, response, name):
     return forced, response
 
 
-def lobes(curve_q, curve_qb):
-    """Side of the largest square in each lobe, in the units of the curves.
+def squares(curve_q, curve_qb):
+    """The largest square in each lobe, in the units of the curves.
 
     curve_q is (Q, QB) with Q forced, curve_qb is (QB, Q) with QB forced.
     hold0 is the lobe of the state Q low, hold1 that of Q high. A lobe that
@@ -67,4 +70,17 @@ def lobes(curve_q, curve_qb):
     if not rising:
         raise CurveError("the curves have no metastable crossing: the cell holds one state only")
     middle = min(rising, key=lambda index: abs(grid[index] - (low + high) / 2))
-    return Lobes(hold0=float(distance[middle:].max()), hold1=float(-distance[:middle + 1].min()))
+
+    # the diagonal at c runs from x2 on the QB forced curve to x1 on the other
+    upper = middle + int(np.argmax(distance[middle:]))
+    lower = int(np.argmin(distance[:middle + 1]))
+    start0 = np.interp(grid[upper], c2, x2)
+    start1 = np.interp(grid[lower], c1, x1)
+    return Lobes(hold0=Square(float(distance[upper]), float(start0), float(start0 + grid[upper])),
+                 hold1=Square(float(-distance[lower]), float(start1), float(start1 + grid[lower])))
+
+
+def lobes(curve_q, curve_qb):
+    """Side of the largest square in each lobe; see squares."""
+    found = squares(curve_q, curve_qb)
+    return Lobes(hold0=found.hold0.side, hold1=found.hold1.side)
