@@ -7,7 +7,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists logic benches layout picture test check function-tt standby-window clean
+.PHONY: all netlists logic benches layout picture plots test check function-tt standby-window clean
 all: netlists logic benches layout
 
 netlists: $(NETLISTS)
@@ -53,6 +53,12 @@ function-tt: all
 standby-window: all
 	signoff sim signoff/tisane.toml hold_snm leakage --corner tt -j 1 --at vdd=1.2 --at temp=27 \
 	  --samples 0 --out build/signoff/standby-window
+
+# the datasheet's plots from their own runs in build/plots (leakage at five corners and three
+# temperatures, hold_snm and access at ss), about 20 minutes on two cores; CI does not run it
+plots: all
+	$(PYTHON) scripts/plots.py simulate
+	$(PYTHON) scripts/plots.py draw
 
 # the row drawn in Magic, and its picture
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
