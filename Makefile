@@ -55,7 +55,7 @@ standby-window: all
 	  --samples 0 --out build/signoff/standby-window
 
 # the datasheet's plots from their own runs in build/plots (leakage at five corners and three
-# temperatures, hold_snm and access at ss), about 20 minutes on two cores; CI does not run it
+# temperatures, hold_snm and access at ss), about 10 minutes on two cores; CI does not run it
 plots: all
 	$(PYTHON) scripts/plots.py simulate
 	$(PYTHON) scripts/plots.py draw

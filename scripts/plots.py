@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet (doc/*.png), from signoff sim runs under build/plots.
-
-    python3 scripts/plots.py simulate    the runs, about 20 minutes on two cores
-    python3 scripts/plots.py draw        the plots and the access events, from those runs
-"""
+"""Plots of the datasheet in doc/, from signoff sim runs under build/plots."""
 
 import os
 import pathlib
@@ -51,8 +47,13 @@ def signoff(name, arguments):
 
 
 def wait(name, process):
-    if process.wait() != 0:
+    """signoff sim exits 1 when a row is missed, which a plot shows rather than hides; the
+    figures of every run are checked where they are read."""
+    if process.wait() not in (0, 1):
         raise RunError(f"signoff sim {name} exited {process.returncode}, see {RUNS / name}.log")
+    for line in (RUNS / f"{name}.log").read_text().splitlines():
+        if "missed" in line or "fail" in line.lower():
+            print(f"{name}: {line}")
 
 
 def run_folder(name, bench):
@@ -76,7 +77,7 @@ WAVE_NODES = {
 }
 
 
-def wave_deck(access, standby, benchgen, relaxed):
+def wave_deck(access, benchgen, relaxed):
     """The access bench's read deck with the waveforms written out by wrdata."""
     circuit = (benchgen.includes() + benchgen.macro() + ["VDD vdd 0 {vdd}"]
                + benchgen.sources([benchgen.read(benchgen.word(access.ROW, access.SELECT))]))
@@ -100,7 +101,7 @@ def wave_deck(access, standby, benchgen, relaxed):
 
 def simulate_wave():
     """Rerun the access bench's read from the signoff run's own operating point, header and
-    netlist, with the extra nodes saved; takes several minutes at ss."""
+    netlist, with the extra nodes saved."""
     source = run_folder("access", "access")
     folder = RUNS / "wave"
     folder.mkdir(parents=True, exist_ok=True)
@@ -114,7 +115,7 @@ def simulate_wave():
 
     os.chdir(folder)
     relaxed = standby.read_levels(source / "relax.txt")
-    found = standby.measure("wave", wave_deck(access, standby, benchgen, relaxed),
+    found = standby.measure("wave", wave_deck(access, benchgen, relaxed),
                             ["t_access_ns", "short", "op_weak_cells", "start_weak_cells"])
     if found["short"] or found["op_weak_cells"] or found["start_weak_cells"]:
         raise RunError(f"{folder}/wave.log: the read stopped early or a cell was not held")
@@ -124,10 +125,12 @@ def simulate_wave():
 def simulate():
     RUNS.mkdir(parents=True, exist_ok=True)
     wait("leakage", signoff("leakage", LEAKAGE_RUN))
+    leakage_points()
     hold = signoff("hold", HOLD_RUN)
     access = signoff("access", ACCESS_RUN)
     wait("hold", hold)
     wait("access", access)
+    butterfly()
     simulate_wave()
 
 
@@ -171,8 +174,8 @@ def draw_leakage(plt):
     left.axhline(3, color="black", linestyle="--", linewidth=0.8)
     left.text(TEMPERATURES[0], 3.05, "limit 3", fontsize=8, va="bottom")
     left.set_ylim(bottom=0)
-    left.set_ylabel("leakage ratio, clamps shorted over warm")
-    right.set_ylabel("settled cell supply VPWR - VGND (mV)")
+    left.set_ylabel("leakage ratio, shorted over warm", fontsize=9)
+    right.set_ylabel("settled VPWR - VGND (mV)", fontsize=9)
     right.set_ylim(bottom=0)
     for axes in (left, right):
         axes.set_xlabel("temperature (C)")
@@ -191,7 +194,7 @@ def draw_leakage(plt):
             for t in TEMPERATURES))
 
 
-def draw_butterfly(plt):
+def butterfly():
     from tisane import snm, snm_post
 
     folder = run_folder("hold", "hold_snm")
@@ -199,6 +202,11 @@ def draw_butterfly(plt):
     forced_q = snm_post.read_table(folder / "hold_q.txt", ["q", "qb"])
     forced_qb = snm_post.read_table(folder / "hold_qb.txt", ["q", "qb"])
     found = snm.squares((forced_q["q"], forced_q["qb"]), (forced_qb["qb"], forced_qb["q"]))
+    return point, forced_q, forced_qb, found
+
+
+def draw_butterfly(plt):
+    point, forced_q, forced_qb, found = butterfly()
     held = found.hold1 if point["q"][0] > point["qb"][0] else found.hold0
     low, high = point["vlo"][0], point["vhi"][0]
 
@@ -328,7 +336,7 @@ def draw_access(plt):
 
     print(f"access events at {ACCESS_CORNER}, {SUPPLY:g} V, ns from CLK at half supply:")
     for label, when in events:
-        print(f"  {label:28s} {when:6.2f}")
+        print(f"  {label:32s} {when:6.2f}")
 
 
 def save(figure, name):
