@@ -15,6 +15,8 @@ tisane-sram is a 256-bit retention SRAM macro for IHP SG13G2, organised as 64 wo
 
 ![The drawn row: wordline driver and rail switches at the decoder end, then 16 bitcells with ties at both ends and in the middle](doc/row.png)
 
+The [datasheet](doc/datasheet.md) describes the macro for a chip integrator: its ports, the access cycle and standby, every row of the specification with its result at each corner, and the views delivered.
+
 ## Results
 
 The figures below come from the CI run of fc5106d on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, 8 cores), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. The row is the extracted layout (capacitance only) in all 16 places of the array; the periphery, the input registers and the bench's kit cells are schematics with junction areas on every device. signoff's table says "met on the schematic" for the macro's rows, because the periphery is schematic; its report (build/signoff/tisane/report.json) names the cells that are. Each figure is in that report or printed by its bench in the run's folders under build/signoff/tisane/spec. The run ended SIGNOFF OPEN with exit 0: every transistor row of the specification is met, and what failed is the model, logic and flow rows, which are not built yet and stand in signoff/pending. Nothing is signed off, because only SIGNOFF PASS is.
@@ -113,6 +115,10 @@ The standby window at typical, without mismatch (hold_snm and leakage at tt, 1.2
 
     make standby-window
     make picture
+
+The datasheet's plots, from runs of their own in build/plots (about 10 minutes on two cores, and matplotlib besides the packages above):
+
+    make plots
 
 `.ci/run` installs what CI needs, runs `make` and `make check`, and prints signoff/pending.
 
