@@ -12,8 +12,9 @@ all: netlists logic benches layout
 
 netlists: $(NETLISTS)
 
-# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit
-build/cells/%.spice: cells/%.sch $(wildcard cells/sym/*.sym)
+# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit; a
+# netlist carries its children's subcircuits, so any schematic remakes every netlist
+build/cells/%.spice: cells/%.sch $(wildcard cells/sym/*.sym) $(wildcard cells/*.sch)
 	@mkdir -p build/cells $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \

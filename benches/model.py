@@ -26,6 +26,7 @@ EDGES = (2.0, 22.0)
 # edge, so that a late SAE is still measured and judged against the access limit.
 CONTROL_STOP = EDGES[1] + 19.0
 READ_STOP = access.edge_time(0) + 19.0
+COLUMN_STOP = column.CLOCK_EDGE + 19.0
 
 # data-line split taken this long after WL rise, twice, for its rate and its lag
 SPLIT_TIMES = (0.3, 0.8)
@@ -139,7 +140,7 @@ def row_deck(relaxed):
               "print lost vpwr_op vgnd_op",
               access.READ_TOLERANCE,
               "save v(vdd) v(sel0) v(wl) v(vpwr) v(vgnd) v(xcolumn.dl0) v(xcolumn.dlb0)",
-              f"tran 10p {column.STOP:g}n 0 50p",
+              f"tran 10p {COLUMN_STOP:g}n 0 50p",
               "let level = v(vdd)[0]",
               "let mid = level / 2",
               "let start_moved_mv = 1e3 * abs(v(vgnd)[0] - $vgnd_op)",
@@ -183,7 +184,7 @@ def sense_deck(relaxed):
                   f"alterparam shift = {column.RANGE + split:g}",
                   "reset",
                   "save v(vdd) v(sae) v(q0)",
-                  f"tran 10p {column.STOP:g}n 0 {column.SEARCH_MAX_STEP}",
+                  f"tran 10p {COLUMN_STOP:g}n 0 {column.SEARCH_MAX_STEP}",
                   "let mid = v(vdd)[0] / 2",
                   "meas tran sae_rise when v(sae)=mid rise=1",
                   "meas tran q_rise when v(q0)=mid rise=1",

@@ -117,10 +117,16 @@ module tisane #(
     else if (CEQ !== 1'b0) Q <= #(T_CLK_SAE - T_CLK_AQ) 'x;
   end
 
-  // a word whose address moved under an open row is written into both places
   task automatic spoil(logic [3:0] row, logic [1:0] select);
     for (int bit_index = 0; bit_index < 4; bit_index++)
       cells[row][4 * bit_index + select] = 1'bx;
+  endtask
+
+  // an address that moves under an open row reaches the old word and the new one
+  task automatic address_moved(logic [3:0] row, logic [1:0] select);
+    spoil(row, select);
+    if (^AQ !== 1'bx) spoil(AQ[5:2], AQ[1:0]);
+    else for (int index = 0; index < ROWS; index++) cells[index] = 'x;
   endtask
 
   task automatic access();
@@ -150,11 +156,10 @@ module tisane #(
 
     // the data phase starts at the replica's time, whatever the bitlines did
     split_at_sae = SPLIT_RATE * (T_CLK_SAE - T_CLK_ACC - T_ACC_SEL - T_SEL_WL - SPLIT_LAG);
+    if (split_at_sae > 1e3 * (VDD - VSS)) split_at_sae = 1e3 * (VDD - VSS);
     #(T_CLK_SAE - T_CLK_ACC - T_ACC_SEL - T_SEL_WL) sae = 1;
     if ({AQ, WEQ} !== {row, select, write}) begin
-      spoil(row, select);
-      if (^AQ !== 1'bx) spoil(AQ[5:2], AQ[1:0]);
-      else for (int index = 0; index < ROWS; index++) cells[index] = 'x;
+      address_moved(row, select);
       Q <= #(sense_time(SPLIT_MIN)) 'x;
     end else if (write) begin
       for (int bit_index = 0; bit_index < 4; bit_index++)
@@ -175,9 +180,7 @@ module tisane #(
     // the write drivers and the decoder stay on the registers until the pulse ends
     #(T_CLK_END - T_CLK_SAE);
     if (AQ !== {row, select}) begin
-      spoil(row, select);
-      if (^AQ !== 1'bx) spoil(AQ[5:2], AQ[1:0]);
-      else for (int index = 0; index < ROWS; index++) cells[index] = 'x;
+      address_moved(row, select);
     end else if (write) begin
       for (int bit_index = 0; bit_index < 4; bit_index++)
         cells[row][4 * bit_index + select] = WEQ === 1'b1 ? DQ[bit_index] : 1'bx;

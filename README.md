@@ -102,7 +102,7 @@ The specification asks for the project's own measurement of LU.b and of the wide
 
 ## Set-up and use
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout, Yosys, Python 3 with pytest and NumPy, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list in signoff/pending.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3 with pytest and NumPy, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the list in signoff/pending.
 
 The main job, which builds everything from source and runs the function bench at the typical corner:
 
@@ -139,10 +139,16 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 | power | deck (typed out by scripts/gen_power.py) | a write of one row and a read of the other in turn, with 1111 in one row and 0000 in the other so that Q toggles on every read, then the VDD power, the drivers' power on the input pins over 10 cycles and the reads in error |
 | senseamp_offset | deck | offset of the sense amplifier by bisection on the DL/DLB split |
 | row_leakage | deck, in signoff/tisane_row.toml | standby current of the extracted row alone with its clamps and with them shorted |
+| model | command, benches/model.py | the block simulations that give the real-number model its figures (the control path, a row opened from standby with its column, the sense amplifier at two forced splits, a lone cell's lowest holding supply), the model's first read of a standby row in Icarus (benches/model_tb.sv), and the transistors' own read of a standby row; prints both access times and error_pct |
+| logic | command, benches/logic.py | self-checking Icarus bench (benches/logic_tb.sv) around sram_ctrl inside the model: every word written and read, back-to-back writes and reads with opposite data, reset in the data phase of a write, CLK parked high and low, and 4,000 operations from a fixed seed against a reference memory; prints failures |
+| reset | command, benches/reset.py | Icarus reset test of sram_ctrl, on the RTL and on its Yosys netlist, with every input unknown, random or floating before and during reset; prints unknown_outputs |
+| flow | command, benches/flow.py | sram_ctrl through the kit's OpenROAD flow ($FLOW_HOME, settings in flow/), then the routed design timed at the slow and the fast corner, each alone, with a 5% derate; prints violations, setup_slack_ns and hold_slack_ns |
 
 The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain.
 
 The macro transients (function, retention, power, access) start with every cell holding a level (an .ic on each Q and QB, released after the operating point; retention and access take their levels from the standby operating point), use KLU and run with gear integration. A row that opens from standby gave a Newton iterate that was NaN at every node on a large step, and no smaller step recovered (doc/notes/timestep-too-small.md). The step is therefore held to 25 ps from 0.3 to 7.5 ns after every clock edge that starts an access, which covers the whole pulse, and from 0.2 ns before to 1.5 ns after the clock's fall in that cycle, and is left to the circuit's edges in the quiet part of each cycle. ngspice has no maximum step by window, so the control block pauses the transient at each end of the window and resumes it with the variable nostepsizelimit cleared or set (doc/notes/opening-step-window.md). No deck carries a node shunt. A macro bench prints its figures only when its transient reached every pause and its end, and each prints cpu_s_per_cycle and iterations_per_cycle. The power bench's input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin.
+
+The model, logic, reset and flow benches have no corners except model, which runs at every corner at 1.08 V. The model takes no figure from the transistor read that it is compared with. Each figure comes from a block simulation at the same corner, and the model adds the steps as the pulse runs them: CLK to ACC, ACC to SEL, SEL to WL (with each rail's recovery checked at WL rise), and CLK to SAE from the control path, the data-line split at SAE from the split rate and lag measured in the row deck, and SAE to Q from the sense amplifier's time at the split it sees. A row that stands by takes its settled cell supply, and loses its data in the model when that supply is below the lowest supply at which a lone cell holds. The model reads AQ, WEQ and DQ through the pulse as the decoder and write drivers do, so a register that moves during an access spoils the words that it touches.
 
 The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files, and it refuses a pair of curves with no rising crossing.
 

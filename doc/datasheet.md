@@ -83,6 +83,26 @@ The leakage plot comes from `make plots`, which runs the leakage bench at the fi
 
 The butterfly is that of cell 1 of a row in standby at ss, -40 C and 1.08 V, without mismatch, with its row's rails held at their standby operating point. It comes from `make plots`, which runs the hold_snm bench on the extracted row and marks the largest square in each lobe. Both lobes are 141.5 mV on the 372 mV cell supply. The specification's hold row is judged on 30 mismatch samples (see the table below).
 
+## Model
+
+model/tisane.sv is a real-number SystemVerilog model of the macro with the same ports, where VDD and VSS are real inputs in volts. It contains the input registers (rtl/sram_ctrl.sv itself), the self-timed pulse and the array's cells, and it gives every row a standby state. Its parameters are times and voltages that the model bench takes from block simulations at the corner in question, never from the transistor read that it is compared with.
+
+| parameter | meaning | block simulation |
+|---|---|---|
+| T_CLK_AQ | register clock-to-Q of the address | control path: sram_ctrl, timing, decoder and column, with every SEL loaded by a row's rail switches and wordline driver |
+| T_CLK_ACC, T_ACC_SEL | CLK to ACC, ACC to SEL | control path |
+| T_CLK_SAE | CLK to SAE, and to WEN in a write | control path |
+| T_CLK_END | CLK to the end of the pulse | control path |
+| T_SEL_WL | SEL to WL, the hold-back | a row opened from standby with its column: the extracted row, the other rows' bitline load, the decoder, column mux, sense amplifier and timing |
+| T_VPWR_DELAY, TAU_VPWR, T_VGND_DELAY, TAU_VGND | each rail's recovery after SEL, as a delay and a time constant | the same |
+| SPLIT_RATE, SPLIT_LAG | rate of the data-line split after WL rise, and its lag | the same |
+| V_CELL_SB | settled cell supply of a standby row at the bench's supply | the same, at its operating point |
+| T_SENSE_LOW, T_SENSE_HIGH | SAE to Q at 25 and 100 mV of data-line split | the same column with no row opened and DL and DLB forced |
+| V_HOLD | lowest cell supply at which a lone cell keeps half of it between Q and QB | one bitcell with its VPWR swept down |
+| SPLIT_MIN | smallest split taken as resolved, 50 mV | fixed at four times the sense amplifier's offset sigma at tt (12.3 mV) |
+
+The model's access time of a standby row is T_CLK_SAE plus the sense time at the split that the row gives at SAE, interpolated on the logarithm of the split. A read whose split at SAE is below SPLIT_MIN returns X. A row that stands by keeps its data only while its cell supply, VDD less the clamp pair's drop at the characterised supply, is at least V_HOLD. The model reads AQ, WEQ and DQ through the pulse as the decoder and the write drivers do, so a register that moves during an access spoils every word that it touches. The model bench compiles the model with each corner's figures in Icarus and reads a standby row with the Q latches holding the opposite word, as the access bench does.
+
 ## Specification and results
 
 Every row below is held at the corners named in its configuration: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), and sf and fs (1.08 V, 125 C), with the supply and temperature that a row sets overriding them. The transistor results come from the CI run of fc5106d on 2026-12-26, which ended SIGNOFF OPEN. "Extracted row" means that the drawn row, extracted with capacitance only, stands in all 16 places of the array, while the periphery, the input registers and the testbench's kit cells are schematics with junction areas on every device.
@@ -132,22 +152,22 @@ The CI run of fc5106d ended SIGNOFF OPEN, not SIGNOFF PASS, so nothing is signed
 
 The leakage ratio at sf and 1.08 V is 2.70 at 27 C and 2.91 at -40 C in the run of `make plots`, below the 3 that the specification asks at every corner. The locked corners take sf only at 125 C, where the ratio is 3.26, so no row of the CI run covers these points, although they lie inside the specification's ranges of supply and temperature. ss at 125 C, also outside the locked corners, gave 3.03. The cause has not been analysed, and the clamps have not been changed for it. The run of `make plots` covers 1.08 V only.
 
-The stretch row leakage_10x is not met. The ratio at tt is 4.60 against 10. The ratio is set by the strength of the clamps, and a weaker clamp raises it only by lowering the settled cell supply, on which the hold margin depends. A head clamp narrowed below the present one lost the hold margin at ss, -40 C (doc/notes/standby-clamp-sizing.md), so the clamp pair stands where the hold row is met. A stretch row gates nothing.
+The stretch row leakage_10x is not met. The ratio at tt is 4.60 against 10. The ratio is set by the strength of the clamps, and a weaker clamp raises it only by lowering the settled cell supply, on which the hold margin depends. A head clamp narrowed below the present one lost the hold margin at ss, -40 C (design note "Standby clamp sizing"), so the clamp pair stands where the hold row is met. A stretch row gates nothing.
 
 Three aims of the design, which are not limits of the specification, are missed:
 
 - The settled cell supply at 1.08 V is 372 mV at ss and 428 mV at fs against the 0.45 V aimed at. The hold margin at ss still meets its row.
 - The leakage ratio at sf is 3.26 against the 3.3 aimed at, which leaves less than a tenth of the limit to spare.
-- The access time at ss (5.23 ns) is over the 4.2 ns budget, because the bitline margin grew from 4 to 12 stages for the bitline load of the extracted row (doc/notes/extracted-bitline-split.md). It is well inside the 8 ns limit.
+- The access time at ss (5.23 ns) is over the 4.2 ns budget, because the bitline margin grew from 4 to 12 stages for the bitline load of the extracted row (design note "Data-line split on the extracted row"). It is well inside the 8 ns limit.
 
-Only the row is drawn. The periphery is not laid out, and its leaf cells are still typed out by scripts rather than drawn, so every macro figure above comes from the extracted row with a schematic periphery. No Liberty view is delivered, because the macro is judged by its transistor testbenches and its real-number model.
+Only the row is laid out. The periphery's leaf cells are drawn as schematics but not laid out, so every macro figure above comes from the extracted row with a schematic periphery. No Liberty view is delivered, because the macro is judged by its transistor testbenches and its real-number model.
 
 ## Views
 
 | view | source | state |
 |---|---|---|
 | xschem schematics of the row's leaf cells (bitcell, rowrail, wldriver) and of the row | cells/*.sch | drawn |
-| xschem schematics of the periphery leaf cells (predec, rowgate, csinv, precharge, colmux, writedriver, senseamp, timing) | cells/*.sch | typed out by scripts/gen_periphery_cells.py and scripts/gen_timing.py, still to be drawn |
+| xschem schematics of the periphery leaf cells (predec, rowgate, csinv, precharge, colmux, writedriver, senseamp, timing and its delaystage) | cells/*.sch | drawn; timing places the wldriver symbol as its wordline replica |
 | SPICE levels above the leaf cells (array, decoder, column, tisane) | spice/*.spice; `make` writes the leaf cells' netlists to build/cells | written by hand, except array.spice, typed out by scripts/gen_array.py |
 | Magic layout of the row | layout/row.tcl; `make layout` writes build/layout/row.gds | DRC clean, LVS match |
 | RTL of the input registers | rtl/sram_ctrl.sv; `make logic` synthesises it with Yosys onto the kit's sg13g2 standard cells | simulated as the synthesised netlist in every macro testbench |
