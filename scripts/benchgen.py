@@ -252,9 +252,9 @@ def openings(cycles):
     return [edge_time(index) for index, cycle in enumerate(cycles) if cycle.ce]
 
 
-def transient(stop, edges):
+def transient(stop, edges, opening=OPENING):
     """Control lines of a transient to stop (ns) with the step held to OPENING_STEP only
-    after each edge in edges.
+    over opening after each edge in edges.
 
     ngspice has no maximum step by window. Its maximum step is tstep unless the variable
     nostepsizelimit is set, and it reads the variable again on every resume, so the run
@@ -265,7 +265,7 @@ def transient(stop, edges):
     """
     pauses = []
     for edge in edges:
-        pauses += [edge + OPENING[0], edge + OPENING[1]]
+        pauses += [edge + opening[0], edge + opening[1]]
         pauses += [edge + PERIOD / 2 + FALL[0], edge + PERIOD / 2 + FALL[1]]
     pauses = [time for time in pauses if time < stop]
     assert all(first < second for first, second in zip(pauses, pauses[1:]))

@@ -22,6 +22,13 @@ RESET_DELAY = "2.2 + 4 * (1.32 - vdd)"
 SELECT_CHECK = 12.0
 
 
+
+# At ss the pulse's precharge falls 7.35 ns after the edge and the bitlines are still
+# charging when OPENING closes at 7.5 ns. The function run at ss on the hand-drawn periphery
+# then stopped with 'timestep too small' 9.8 ns after an edge, where the free steps that
+# follow the window ended, so this bench holds the step until 8.5 ns.
+FUNCTION_OPENING = (0.3, 8.5)
+
 def row_data(row):
     if row < 8:
         return ONES if row % 2 == 0 else ZEROS
@@ -146,7 +153,7 @@ def main():
     out += [".control", "set num_threads=1",
             "save v(vbench) v(q0) v(q1) v(q2) v(q3) " + selects,
             "save " + " ".join(f"v({node})" for node in storage_nodes(CORE))]
-    out += transient(stop, openings(cycles))
+    out += transient(stop, openings(cycles), FUNCTION_OPENING)
     out += read_checks(reads, ["bit_errors", "reset_bit_errors"])
 
     # every cell against the last word written into it
