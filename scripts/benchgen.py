@@ -263,10 +263,19 @@ def transient(stop, edges, opening=OPENING):
     condition, deleted once met. short counts the pauses, and the end, that a stopped run
     never reached.
     """
-    pauses = []
+    windows = []
     for edge in edges:
-        pauses += [edge + opening[0], edge + opening[1]]
-        pauses += [edge + PERIOD / 2 + FALL[0], edge + PERIOD / 2 + FALL[1]]
+        windows += [[edge + opening[0], edge + opening[1]],
+                    [edge + PERIOD / 2 + FALL[0], edge + PERIOD / 2 + FALL[1]]]
+
+    # an opening that reaches the fall's window runs on into it
+    merged = []
+    for window in sorted(windows):
+        if merged and window[0] <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], window[1])
+        else:
+            merged.append(window)
+    pauses = [time for window in merged for time in window]
     pauses = [time for time in pauses if time < stop]
     assert all(first < second for first, second in zip(pauses, pauses[1:]))
     assert OPENING_STEP < stop / 50

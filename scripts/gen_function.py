@@ -6,7 +6,7 @@ import sys
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchgen import (CORE, ROWS, SOLVER, edge_time, figures, held_cells,  # noqa: E402
+from benchgen import (CORE, FALL, PERIOD, ROWS, SOLVER, edge_time, figures, held_cells,  # noqa: E402
                       hold_checks, idle, includes, macro, openings, opposite_to_first_writes,
                       read, read_checks, sources, storage_nodes, transient, word, write)
 
@@ -23,11 +23,12 @@ SELECT_CHECK = 12.0
 
 
 
-# At ss the pulse's precharge falls 7.35 ns after the edge and the bitlines are still
-# charging when OPENING closes at 7.5 ns. The function run at ss on the hand-drawn periphery
-# then stopped with 'timestep too small' 9.8 ns after an edge, where the free steps that
-# follow the window ended, so this bench holds the step until 8.5 ns.
-FUNCTION_OPENING = (0.3, 8.5)
+# The function run at ss stopped with 'timestep too small' where the step is held again
+# 0.2 ns before CLK falls, twice (559.8 ns with the window closing 7.5 ns after the edge,
+# 979.8 ns with it closing at 8.5 ns), each time after the free steps that follow the
+# window. This bench holds the 25 ps step from 0.3 ns after each opening edge to the end
+# of the fall's window, so no free step comes between them.
+FUNCTION_OPENING = (0.3, PERIOD / 2 + FALL[1])
 
 def row_data(row):
     if row < 8:
