@@ -19,7 +19,7 @@ The [datasheet](doc/datasheet.md) describes the macro for a chip integrator: its
 
 ## Results
 
-The figures below come from the CI run of fc5106d on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, 8 cores), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. The row is the extracted layout (capacitance only) in all 16 places of the array; the periphery, the input registers and the bench's kit cells are schematics with junction areas on every device. signoff's table says "met on the schematic" for the macro's rows, because the periphery is schematic; its report (build/signoff/tisane/report.json) names the cells that are. Each figure is in that report or printed by its bench in the run's folders under build/signoff/tisane/spec. The run ended SIGNOFF OPEN with exit 0: every transistor row of the specification is met, and what failed is the model, logic and flow rows, which are not built yet and stand in signoff/pending. Nothing is signed off, because only SIGNOFF PASS is.
+The figures below come from the CI run of afdd76e on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, 8 cores), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. The row is the extracted layout (capacitance only) in all 16 places of the array; the periphery, the input registers and the bench's kit cells are schematics with junction areas on every device. signoff's table says "met on the schematic" for the macro's rows, because the periphery is schematic; its report (build/signoff/tisane/report.json) names the cells that are. Each figure is in that report or printed by its bench in the run's folders under build/signoff/tisane/spec. Every row of the specification and every project row was met in that run (spec: 24 of 24 items, goals: 3 of 3). The run ended SIGNOFF FAIL for tisane all the same, on its planted faults: slow_delay_stage raised the model's access time to 12.06 ns at tt, 12.70 ns at ss and 12.59 ns at ff, past the 8 ns of model_access_time, but its runs at fs (the control deck, whose pulse had not ended 19 ns after the edge) and at sf (the transistor read, 'timestep too small') gave no value, so signoff counted no row going from pass to fail. That fault now stands in signoff/pending, and no CI run has covered that change. Nothing is signed off, because only SIGNOFF PASS is.
 
 | row | limit | result | run |
 |---|---|---|---|
@@ -29,7 +29,7 @@ The figures below come from the CI run of fc5106d on 2026-12-26 (`.ci/run` on a 
 | reset_during_write (project row), bits in error after a reset during a write | 0 | 0 at every corner | CI, extracted row |
 | retention, bits in error, 1.08 and 1.32 V, both patterns | 0 | 0 in all 20 runs | CI, extracted row |
 | retention_0v95 (stretch, tt), standby supply 0.95 V, both patterns | 0 | 0 in both runs | CI, extracted row |
-| standby_op, rail difference of two operating points | 10 mV | 0.039 mV at most (ss, 1.08 V) | CI, extracted row |
+| standby_op, rail difference of two operating points | 10 mV | 0.041 mV at most (ss, 1.08 V) | CI, extracted row |
 | standby_cells_held (project row) | 0 | 0 at every corner and supply | CI, extracted row |
 | leakage ratio, array with clamps shorted over warm | 3 or more | 4.60 tt, 4.78 ss, 5.58 ff, 3.26 sf, 6.36 fs | CI, extracted row |
 | leakage_10x (stretch, tt) | 10 | 4.60, not met | CI, extracted row |
@@ -37,11 +37,18 @@ The figures below come from the CI run of fc5106d on 2026-12-26 (`.ci/run` on a 
 | read SNM, 30 samples, 1.32 V, ss and ff at -40 and 125 C | mean - 4 sigma 30 mV | 101.8 mV (the lowest mean, 169.1 mV at ff 125 C, less 4 times the highest sigma, 16.8 mV at ff -40 C) | CI, extracted row |
 | access, clock to Q from a standby row, 1.08 V | 8 ns | 5.23 ns ss, 3.95 tt, 4.16 fs, 3.82 sf, 3.09 ff | CI, extracted row |
 | active power, 50 MHz, tt, 1.2 V | 120 uW | 95.0 uW with 0 read errors; the bench drivers spend 4.27 uW more on the input pins | CI, extracted row |
-| senseamp_offset_sigma (project row), 30 samples | 25 mV | 12.30 tt, 12.05 ss, 10.32 ff, 11.81 sf, 10.94 fs | CI, schematic |
-| read_margin (project rows), split at SAE less the offset, 30 samples | mean - 4 sigma above 0 | 73.0 mV over all corners (lowest mean 206.8 mV at sf, highest sigma 33.4 mV at ss); by corner 147.0 mV tt, 89.7 ss, 205.0 ff, 105.1 sf, 143.7 fs | CI, extracted row |
+| senseamp_offset_sigma (project row), 30 samples | 25 mV | 11.89 tt, 10.55 ss, 9.96 ff, 11.29 sf, 10.88 fs | CI, schematic |
+| read_margin (project rows), split at SAE less the offset, 30 samples | mean - 4 sigma above 0 | 57.5 mV over all corners (lowest mean 208.6 mV at sf, highest sigma 37.8 mV at ss); by corner 138.1 mV tt, 76.9 ss, 204.4 ff, 101.6 sf, 135.3 fs | CI, extracted row |
 | row_leakage (row configuration), the row alone with its clamps shorted over warm | 3 or more | 6.46 tt, 19.21 ss, 6.49 ff, with every cell held | CI, extracted row |
 | row DRC (kit deck), LVS | 0 errors, match | 0 errors, match; 414.64 um2 | CI, layout |
-| model_access, logic_bench, logic_reset, flow_* | | not built | |
+| model_access, the model's access time of a standby row against the transistors', 1.08 V | 15 % | 1.02 tt, 1.77 ss, 0.21 ff, 0.14 sf, 0.31 fs | CI, model against the extracted row |
+| model_access_time (project row), the model's access time of a standby row, 1.08 V | 8 ns | 3.91 tt, 5.14 ss, 3.10 ff, 3.82 sf, 4.14 fs | CI, model |
+| logic_bench, failures of the self-checking bench | 0 | 0 in 4,384 checks | CI, RTL and model |
+| logic_reset, output bits unknown after reset | 0 | 0 of 72 on the RTL and 0 of 72 on the synthesised netlist | CI, RTL and netlist |
+| flow_violations after the kit's OpenROAD flow | 0 | 0 | CI, routed sram_ctrl |
+| flow_setup_slack and flow_hold_slack, slow and fast corners, 5% derate | 0 ns or more | setup 0.127 ns (slow), hold 0.122 ns (fast) | CI, routed sram_ctrl |
+
+The sense amplifier's offset and the read margin differ from the CI run of fc5106d (12.30 mV of offset sigma at tt then, and a read margin goal of 73.0 mV). The redrawn periphery has the same devices as then, listed in another order, and that is the only change to the circuits of those two benches since that run.
 
 The settled cell supply (VPWR - VGND of the worst row, at the standby operating point, from standby_op in the same run) is 657 mV at tt, 372 mV at ss, 554 mV at ff, 521 mV at sf and 428 mV at fs at 1.08 V. The access bench at 1.08 V (same run) puts VPWR within 2.7 mV and VGND within 6.1 mV of their supplies at wordline rise at every corner (within 0.6 and 5.0 mV at fs), VGND 166 to 237 mV above VSS at SAE, and a data-line split at SAE of 162.4 mV at ss, 171.9 tt, 184.7 ff, 153.8 sf and 200.0 fs.
 
@@ -91,6 +98,7 @@ Every leaf cell is an xschem schematic drawn by hand in cells/, with the reason 
 | array | 16 rows (typed out by scripts/gen_array.py) | spice/array.spice |
 | decoder, column | predecoders and row gates, precharge, mux, write drivers and sense amplifiers | spice/decoder.spice, spice/column.spice |
 | tisane | the macro, with VDDA and VDDB joined to VDD | spice/tisane.spice |
+| tisane (model) | real-number SystemVerilog model with the macro's ports, sram_ctrl inside | model/tisane.sv |
 
 ## Layout
 
@@ -150,13 +158,23 @@ The macro transients (function, retention, power, access) start with every cell 
 
 The model, logic, reset and flow benches have no corners except model, which runs at every corner at 1.08 V. The model takes no figure from the transistor read that it is compared with. Each figure comes from a block simulation at the same corner, and the model adds the steps as the pulse runs them: CLK to ACC, ACC to SEL, SEL to WL (with each rail's recovery checked at WL rise), and CLK to SAE from the control path, the data-line split at SAE from the split rate and lag measured in the row deck, and SAE to Q from the sense amplifier's time at the split it sees. A row that stands by takes its settled cell supply, and loses its data in the model when that supply is below the lowest supply at which a lone cell holds. The model reads AQ, WEQ and DQ through the pulse as the decoder and write drivers do, so a register that moves during an access spoils the words that it touches.
 
+Five planted faults in tests/faults/ are [[fault]] entries of the two configurations. Each is a patch that signoff applies to a copy of the project, and each must turn a passing row into a failing one.
+
+| fault | slip | caught by |
+|---|---|---|
+| midrail_cell | the standby bench's start ties both storage nodes of one cell to mid-supply | standby_cells_held |
+| head_switch_gate | the head switch gated by SEL instead of SELB, in the schematic and the drawn row | leakage |
+| row_bitline_via | the bitcell's bitline via drawn once, so BLB of every cell stays on Metal1 | LVS of the row's configuration |
+| reset_leaves_ceq | the synchronous clear of sram_ctrl leaves CEQ out | logic_bench |
+| slow_delay_stage | both NMOS of timing's delay stage drawn 1.3 um long | model_access_time |
+
 The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files, and it refuses a pair of curves with no rising crossing.
 
 ## CPU time
 
-A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 28.6 to 33.1 s of CPU and 1,290 to 1,519 Newton iterations in the function runs (ss the most), 27.9 to 35.2 s in the retention runs, and 48.5 s and 2,093 iterations in the power run at reltol 1e-4, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of fc5106d, where up to eight simulations shared the 8 cores. The architecture's budget of 12 s a cycle is not met. Inside the 25 ps windows after each access edge and around the clock's fall, which keep the transients on the extracted row from stopping (doc/notes/opening-step-window.md), each step takes about five Newton iterations. The 150 read_margin samples took 225 minutes of CPU in that run, 90 s each on average, most of it in the eight steps of the offset search.
+A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 31.7 to 36.4 s of CPU and 1,433 to 1,642 Newton iterations in the function runs (ss the most), 27.5 to 34.5 s in the retention runs, and 50.5 s and 2,093 iterations in the power run at reltol 1e-4, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of afdd76e, where up to eight simulations shared the 8 cores. The architecture's budget of 12 s a cycle is not met. The function bench holds the 25 ps step from 0.3 ns after each opening edge to 1.5 ns after the clock's fall, because at ss free steps between its two windows stopped it twice (doc/notes/function-ss-after-precharge.md); the other macro benches keep the two windows with free steps between them (doc/notes/opening-step-window.md). Each step inside the windows takes about five Newton iterations. The model bench took 206 to 227 s of CPU at each corner in that run, 113 to 126 s of it in its block simulations and the rest in its own transistor read.
 
-CI took 5,699 s (95 minutes) of wall time on 8 cores in the CI run of fc5106d on 2026-12-26 (`ci wall time` in its log), within the 120 minutes allowed, and over both the specification's aim of 30 minutes and the 60 minutes that the plan for this stage aimed at. The function run at ss (about 68 minutes) is the longest single run.
+CI took 6,660 s (111 minutes) of wall time on 8 cores in the CI run of afdd76e on 2026-12-26 (`ci wall time` in its log), within the 120 minutes allowed, and over both the specification's aim of 30 minutes and the 60 minutes that the plan aimed at. That run exited 2, because the planted fault slow_delay_stage was not counted as caught (see Results). The function run at ss (about 64 minutes) is the longest single run, and the model bench at five corners and its planted fault at five more added about 15 minutes to the run of fc5106d.
 
 ## Open items
 
