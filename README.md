@@ -174,7 +174,7 @@ The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the b
 
 A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 31.7 to 36.4 s of CPU and 1,433 to 1,642 Newton iterations in the function runs (ss the most), 27.5 to 34.5 s in the retention runs, and 50.5 s and 2,093 iterations in the power run at reltol 1e-4, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of afdd76e, where up to eight simulations shared the 8 cores. The architecture's budget of 12 s a cycle is not met. The function bench holds the 25 ps step from 0.3 ns after each opening edge to 1.5 ns after the clock's fall, because at ss free steps between its two windows stopped it twice (doc/notes/function-ss-after-precharge.md); the other macro benches keep the two windows with free steps between them (doc/notes/opening-step-window.md). Each step inside the windows takes about five Newton iterations. The model bench took 206 to 227 s of CPU at each corner in that run, 113 to 126 s of it in its block simulations and the rest in its own transistor read.
 
-CI took 6,660 s (111 minutes) of wall time on 8 cores in the CI run of afdd76e on 2026-12-26 (`ci wall time` in its log), within the 120 minutes allowed, and over both the specification's aim of 30 minutes and the 60 minutes that the plan aimed at. That run exited 2, because the planted fault slow_delay_stage was not counted as caught (see Results). The function run at ss (about 64 minutes) is the longest single run, and the model bench at five corners and its planted fault at five more added about 15 minutes to the run of fc5106d.
+CI took 6,660 s (111 minutes) of wall time on 8 cores in the CI run of afdd76e on 2026-12-26 (`ci wall time` in its log), within the 120 minutes allowed, and over both the specification's aim of 30 minutes and the 60 minutes that the plan aimed at. That run exited 2, because the planted fault slow_delay_stage was not counted as caught (see Results). The function run at ss (about 64 minutes) is the longest single run. The run took 16 minutes longer than that of fc5106d, and the new work in it is the model bench at five corners, its planted fault at five more, the logic, reset and flow benches, and the function bench's longer 25 ps windows.
 
 ## Open items
 
