@@ -166,7 +166,7 @@ Five planted faults in tests/faults/ are [[fault]] entries of the two configurat
 | head_switch_gate | the head switch gated by SEL instead of SELB, in the schematic and the drawn row | leakage |
 | row_bitline_via | the bitcell's bitline via drawn once, so BLB of every cell stays on Metal1 | LVS of the row's configuration |
 | reset_leaves_ceq | the synchronous clear of sram_ctrl leaves CEQ out | logic_bench |
-| slow_delay_stage | both NMOS of timing's delay stage drawn 1.3 um long | model_access_time; not counted as caught in the CI run of afdd76e, because the model bench gave no value at fs and sf (in signoff/pending) |
+| slow_delay_stage | the lower NMOS of timing's delay stage drawn 1.3 um long | model_access_time; in signoff/pending, because in the CI run of afdd76e, with both NMOS drawn long, the model bench gave no value at fs and sf and the fault was not counted as caught |
 
 The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files, and it refuses a pair of curves with no rising crossing.
 
