@@ -21,14 +21,13 @@ COLUMN = {row: ((row + 1) // 2 + 2) % 4 for row in range(ROWS)}
 RESET_DELAY = "2.2 + 4 * (1.32 - vdd)"
 SELECT_CHECK = 12.0
 
-
-
 # The function run at ss stopped with 'timestep too small' where the step is held again
 # 0.2 ns before CLK falls, twice (559.8 ns with the window closing 7.5 ns after the edge,
 # 979.8 ns with it closing at 8.5 ns), each time after the free steps that follow the
 # window. This bench holds the 25 ps step from 0.3 ns after each opening edge to the end
 # of the fall's window, so no free step comes between them.
 FUNCTION_OPENING = (0.3, PERIOD / 2 + FALL[1])
+
 
 def row_data(row):
     if row < 8:
