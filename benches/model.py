@@ -173,17 +173,18 @@ def row_deck(relaxed):
     return lines
 
 
-def sense_deck(relaxed):
+def sense_deck(relaxed, vdd):
     """The read margin's search circuit: no row opens, DL0 and DLB0 are forced, and the
     sense amplifier's SAE-to-Q time is taken at each split."""
     lines = ["* model: sense amplifier at forced splits"]
-    lines += standby.header(klu=False) + column.circuit(search=True) + standby.nodesets(relaxed, column.SOURCE_NODES)
-    lines += [standby.TOLERANCES, ".control", "set num_threads=1", access.READ_TOLERANCE]
+    lines += standby.header() + column.circuit(search=True) + standby.nodesets(relaxed, column.SOURCE_NODES)
+    lines += [column.SEARCH_OPTIONS, ".control", "set num_threads=1", column.SEARCH_TOLERANCE]
     for index, split in enumerate(SPLITS):
         lines += ["destroy all",
-                  f"alterparam shift = {column.RANGE + split:g}",
-                  "reset",
+                  "delete all",
+                  f"alter vfdlb dc = {vdd - split:g}",
                   "save v(vdd) v(sae) v(q0)",
+                  f"stop when v(q0) gt {vdd / 2:g}",
                   f"tran 10p {COLUMN_STOP:g}n 0 {column.SEARCH_MAX_STEP}",
                   "let mid = v(vdd)[0] / 2",
                   "meas tran sae_rise when v(sae)=mid rise=1",
@@ -257,7 +258,7 @@ def main():
         sys.exit(f"model: the row opened {row['start_moved_mv']:.1f} mV of VGND away from its standby point")
     if row["split_rate"] <= 0:
         sys.exit("model: the data-line split does not grow after WL rise")
-    sense = standby.measure("sense", sense_deck(relaxed), ("t_sense_low", "t_sense_high"),
+    sense = standby.measure("sense", sense_deck(relaxed, vdd), ("t_sense_low", "t_sense_high"),
                             gmin_stepping=True)
     hold = standby.measure("hold", hold_deck(vdd), ("v_hold",))
 

@@ -25,10 +25,16 @@ CLOCK_EDGE = 1.0
 STOP = 8.0
 SETTLE = 1.0
 
-# At reltol 1e-3 with KLU one search step at fs stopped with 'timestep too small' on
-# VPWR as the wordline rose, so the read and the search run at 1e-4 without KLU, as
-# the access bench does.
+# At reltol 1e-3 one search step at fs stopped with 'timestep too small' on VPWR as the
+# wordline rose, so the read runs at 1e-4, as the access bench does. The search opens
+# no row and runs at 1e-3. Its steps had reloaded the deck with reset, which dropped an
+# option set in the control block, so 1e-3 is what they ran at.
 READ_TOLERANCE = "option reltol=1e-4"
+SEARCH_TOLERANCE = "option reltol=1e-3"
+
+# The search reads no standby current, so it keeps the usual 1 pA abstol. At ss and
+# -40 C the bench's 1e-21 A doubled the Newton iterations of every step.
+SEARCH_OPTIONS = ".option gmin=1e-21 abstol=1e-12"
 
 # The search steps address this row, which has no instance, because opening row 0
 # again under the forced data lines stopped two sf samples with 'timestep too small'
@@ -139,14 +145,12 @@ def circuit(clock=True, search=False):
         lines.append(f"XBD{bit} d{bit} in_d{bit} vbench 0 sg13g2_buf_1")
         lines.append(f"XL{bit} load{bit} loadb{bit} 0 q{bit} vbench vbench 0 sg13g2_dfrbp_1")
 
-    # the split is forced as in the offset bench: shift - range, never a negative parameter
-    lines += [f".param shift={RANGE:g} force={'1' if search else '1e17'}",
-              f".param low_dl={{max({RANGE:g} - shift, 0)}}",
-              f".param low_dlb={{max(shift - {RANGE:g}, 0)}}",
-              "VFDL fdl 0 {vdd - low_dl}",
-              "VFDLB fdlb 0 {vdd - low_dlb}",
-              "RFDL fdl xcolumn.dl0 {force}",
-              "RFDLB fdlb xcolumn.dlb0 {force}"]
+    # the search sets the forced levels with alter, which keeps the deck and its options loaded
+    force = "1" if search else "1e17"
+    lines += ["VFDL fdl 0 {vdd}",
+              "VFDLB fdlb 0 {vdd}",
+              f"RFDL fdl xcolumn.dl0 {force}",
+              f"RFDLB fdlb xcolumn.dlb0 {force}"]
     return lines
 
 
@@ -191,7 +195,7 @@ def held_check():
     return lines
 
 
-def read_deck(relaxed):
+def read_deck(relaxed, vdd):
     stop = f"{STOP:g}n"
     saves = (f"save v(vdd) v(clk) v(sae) v(wl) v(vpwr) v(vgnd) v(bl{COLUMN}) v(blb{COLUMN}) "
              "v(xcolumn.dl0) v(xcolumn.dlb0) v(q0)")
@@ -204,7 +208,14 @@ def read_deck(relaxed):
               "set vgnd_op = \"$&vgnd_op\"",
               "print lost standby_supply_mv",
 
-              READ_TOLERANCE, saves, f"tran 10p {stop} 0 50p",
+              # the read ends once Q has been sampled
+              READ_TOLERANCE, saves,
+              f"stop when v(sae) gt {vdd / 2:g}",
+              f"tran 10p {stop} 0 50p",
+              "delete all",
+              f"let read_end = time[length(time) - 1] + {SETTLE + 0.1:g}e-9",
+              "stop when time ge $&read_end",
+              "resume",
               "let start_moved_mv = 1e3 * abs(v(vgnd)[0] - $vgnd_op)",
               "let level = v(vdd)[0]",
               "let mid = level / 2",
@@ -234,14 +245,14 @@ def read_deck(relaxed):
     return lines
 
 
-def search_deck(relaxed, mid, sample_at_ns):
+def search_deck(relaxed, mid, sample_at_ns, vdd):
     """The offset search, in a deck of its own: every step repeats the access with DL0
     and DLB0 held through 1 ohm and the address on a row that the bench leaves out, so
     that no row opens. Its operating points may need gmin stepping, which the read's
     standby point may not; set variables carry the bounds past destroy."""
     lines = ["* read_margin: offset search of the same sense amplifier"]
-    lines += standby.header(klu=False) + circuit(search=True) + standby.nodesets(relaxed, SOURCE_NODES)
-    lines += [standby.TOLERANCES, ".control", "set num_threads=1", READ_TOLERANCE,
+    lines += standby.header() + circuit(search=True) + standby.nodesets(relaxed, SOURCE_NODES)
+    lines += [SEARCH_OPTIONS, ".control", "set num_threads=1", SEARCH_TOLERANCE,
               f"set mid = {mid:.6g}",
               f"set sample_at = {sample_at_ns:.6g}n",
               f"set search_stop = {sample_at_ns + 0.1:.6g}n",
@@ -251,9 +262,10 @@ def search_deck(relaxed, mid, sample_at_ns):
               f"repeat {STEPS}",
               "  destroy all",
               "  let trial = ($lower + $upper) / 2",
-              f"  let shift = trial + {RANGE:g}",
-              "  alterparam shift = $&shift",
-              "  reset",
+              f"  let dl_level = {vdd:g} - (abs(trial) - trial) / 2",
+              f"  let dlb_level = {vdd:g} - (abs(trial) + trial) / 2",
+              "  alter vfdl dc = dl_level",
+              "  alter vfdlb dc = dlb_level",
               "  save v(q0)",
               f"  tran 10p $search_stop 0 {SEARCH_MAX_STEP}",
               "  meas tran q_forced find v(q0) at=$sample_at",
@@ -292,7 +304,7 @@ def main():
     settled = standby.settle("settle", quiet, ties, start_levels(vdd))
     relaxed = standby.relax("relax", quiet, ties, settled, SOURCE_NODES)
 
-    found = standby.measure("read", read_deck(relaxed), FIGURES)
+    found = standby.measure("read", read_deck(relaxed, vdd), FIGURES)
     if found["lost"]:
         sys.exit(f"read_margin: {found['lost']:g} cells below half their cell supply at the standby point")
     # the transient solves its own operating point, which must be the one checked
@@ -302,7 +314,7 @@ def main():
         sys.exit("read_margin: the read returned 0 where the cell holds 1")
 
     # the search runs only for a read that stands
-    found.update(standby.measure("search", search_deck(relaxed, found["mid"], found["sample_at_ns"]),
+    found.update(standby.measure("search", search_deck(relaxed, found["mid"], found["sample_at_ns"], vdd),
                                  ("offset_mv", "search_steps"), gmin_stepping=True))
     if found["search_steps"] != STEPS:
         sys.exit(f"read_margin: the offset search stopped after {found['search_steps']:g} steps")

@@ -72,8 +72,10 @@ def test_clock_stays_low_for_the_standby_point():
     assert "pwl(" in running[0]
 
 
-def test_forcing_is_open_during_the_read():
-    text = "\n".join(bench.circuit())
-    assert ".param shift=" in text and "force=1e17" in text
-    assert re.search(r"^RFDL fdl xcolumn\.dl0 \{force\}$", text, re.MULTILINE)
-    assert re.search(r"^RFDLB fdlb xcolumn\.dlb0 \{force\}$", text, re.MULTILINE)
+def test_forcing_is_open_during_the_read_and_firm_in_the_search():
+    read = "\n".join(bench.circuit())
+    search = "\n".join(bench.circuit(search=True))
+    assert re.search(r"^RFDL fdl xcolumn\.dl0 1e17$", read, re.MULTILINE)
+    assert re.search(r"^RFDLB fdlb xcolumn\.dlb0 1e17$", read, re.MULTILINE)
+    assert re.search(r"^RFDL fdl xcolumn\.dl0 1$", search, re.MULTILINE)
+    assert re.search(r"^RFDLB fdlb xcolumn\.dlb0 1$", search, re.MULTILINE)
