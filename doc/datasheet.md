@@ -58,7 +58,7 @@ The plot shows the first read of row 5 from its settled standby rails, with the 
 | SAE falls | 7.21 |
 | PREB falls, precharge on | 7.35 |
 
-The pulse ends 7.35 ns after the edge at ss, inside the 10 ns high phase of the clock. The access time of 5.23 ns is the same as the access bench printed in the CI run of afdd76e at ss.
+The pulse ends 7.35 ns after the edge at ss, inside the 10 ns high phase of the clock. The access time of 5.23 ns is the same as the access bench printed in the CI run of dc0d715 at ss.
 
 RST_N is a synchronous clear of the input registers. It is taken only at a rising CLK edge, so no access follows it, and a reset asserted during the data phase of a write leaves every word intact.
 
@@ -105,51 +105,51 @@ The model's access time of a standby row is T_CLK_SAE plus the sense time at the
 
 ## Specification and results
 
-Every row below is held at the corners named in its configuration: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), and sf and fs (1.08 V, 125 C), with the supply and temperature that a row sets overriding them. Every result comes from the CI run of afdd76e on 2026-12-26, in which every row below was met. That run ended SIGNOFF FAIL on one planted fault, which is a test of the model bench and not a figure of the macro (see What is not met). "Extracted row" means that the drawn row, extracted with capacitance only, stands in all 16 places of the array, while the periphery, the input registers and the testbench's kit cells are schematics with junction areas on every device.
+Every row below is held at the corners named in its configuration: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), and sf and fs (1.08 V, 125 C), with the supply and temperature that a row sets overriding them. Every result comes from the CI run of dc0d715 on 2026-12-26, in which every row below was met, every planted fault was caught, and both configurations ended SIGNOFF PASS. "Extracted row" means that the drawn row, extracted with capacitance only, stands in all 16 places of the array, while the periphery, the input registers and the testbench's kit cells are schematics with junction areas on every device.
 
 | row | limit | result at each corner | run |
 |---|---|---|---|
-| function_tt: bits in error, words written and read back through the ports at 50 MHz, tt | 0 | 0 | CI of afdd76e, extracted row |
-| function: the same at every corner | 0 | 0 at tt, ss, ff, sf and fs | CI of afdd76e, extracted row |
-| retention: bits in error after a restart from standby, 1.08 and 1.32 V, checkerboard and its inverse | 0 | 0 at every corner, 20 runs | CI of afdd76e, extracted row |
-| retention_0v95 (stretch): the same with 0.95 V in standby, tt | 0 | 0 in both patterns | CI of afdd76e, extracted row |
-| standby_op: rail difference of the operating points found from rails started high and low, 1.08 and 1.32 V | 10 mV or less | 0.041 mV at most, at ss and 1.08 V | CI of afdd76e, extracted row |
-| leakage: standby current with the clamps shorted over warm | 3 or more | 4.60 tt, 4.78 ss, 5.58 ff, 3.26 sf, 6.36 fs | CI of afdd76e, extracted row |
-| leakage_10x (stretch), tt | 10 or more | 4.60, not met | CI of afdd76e, extracted row |
-| hold_snm_mean: hold SNM, 30 samples, 1.08 V, ss and ff at -40 and 125 C | 40 mV or more | 136.8 mV at ss, -40 C; 209.8 mV or more at the other three points | CI of afdd76e, extracted row |
-| hold_snm_sigma: the same | 125 mV or less | 18.2 mV at ss, -40 C; met at the other three points | CI of afdd76e, extracted row |
-| hold SNM goal, mean - 4 sigma | 40 mV or more | 63.9 mV | CI of afdd76e, extracted row |
-| read_snm_mean: read SNM, 30 samples, 1.32 V, ss and ff at -40 and 125 C | 30 mV or more | lowest 169.1 mV, at ff, 125 C | CI of afdd76e, extracted row |
-| read_snm_sigma: the same | 157.5 mV or less | highest 16.8 mV, at ff, -40 C | CI of afdd76e, extracted row |
-| read SNM goal, mean - 4 sigma | 30 mV or more | 101.8 mV | CI of afdd76e, extracted row |
-| access: clock to valid Q from a standby row, 1.08 V | 8 ns or less | 3.95 tt, 5.23 ss, 3.09 ff, 3.82 sf, 4.16 fs | CI of afdd76e, extracted row |
-| active_power: write and read alternating between two rows, 50 MHz, tt, 1.2 V | 120 uW or less | 95.0 uW, with 0 read errors; the testbench drivers spend 4.27 uW more on the input pins | CI of afdd76e, extracted row |
-| model_access: the model's access time of a standby row against the transistors', 1.08 V | 15 % or less | 1.02 tt, 1.77 ss, 0.21 ff, 0.14 sf, 0.31 fs | CI of d130867, model against the extracted row |
-| logic_bench: failures of the self-checking bench around sram_ctrl and the model | 0 | 0 in 4,384 checks | CI of d130867, RTL and model |
-| logic_reset: output bits unknown after reset | 0 | 0 of 72 on the RTL, 0 of 72 on the synthesised netlist | CI of d130867, RTL and netlist |
-| flow_violations: routing DRC, antenna, slew, capacitance and fanout violations after the kit's OpenROAD flow | 0 | 0 | CI of d130867, routed sram_ctrl |
-| flow_setup_slack: worst setup slack at the slow and fast corners, 5% derate | 0 ns or more | 0.127 ns (slow corner) | CI of d130867, routed sram_ctrl |
-| flow_hold_slack: worst hold slack at the slow and fast corners, 5% derate | 0 ns or more | 0.122 ns (fast corner) | CI of d130867, routed sram_ctrl |
+| function_tt: bits in error, words written and read back through the ports at 50 MHz, tt | 0 | 0 | CI of dc0d715, extracted row |
+| function: the same at every corner | 0 | 0 at tt, ss, ff, sf and fs | CI of dc0d715, extracted row |
+| retention: bits in error after a restart from standby, 1.08 and 1.32 V, checkerboard and its inverse | 0 | 0 at every corner, 20 runs | CI of dc0d715, extracted row |
+| retention_0v95 (stretch): the same with 0.95 V in standby, tt | 0 | 0 in both patterns | CI of dc0d715, extracted row |
+| standby_op: rail difference of the operating points found from rails started high and low, 1.08 and 1.32 V | 10 mV or less | 0.041 mV at most, at ss and 1.08 V | CI of dc0d715, extracted row |
+| leakage: standby current with the clamps shorted over warm | 3 or more | 4.60 tt, 4.78 ss, 5.58 ff, 3.26 sf, 6.36 fs | CI of dc0d715, extracted row |
+| leakage_10x (stretch), tt | 10 or more | 4.60, not met | CI of dc0d715, extracted row |
+| hold_snm_mean: hold SNM, 30 samples, 1.08 V, ss and ff at -40 and 125 C | 40 mV or more | 136.8 mV at ss, -40 C; 209.8 mV or more at the other three points | CI of dc0d715, extracted row |
+| hold_snm_sigma: the same | 125 mV or less | 18.2 mV at ss, -40 C; met at the other three points | CI of dc0d715, extracted row |
+| hold SNM goal, mean - 4 sigma | 40 mV or more | 63.9 mV | CI of dc0d715, extracted row |
+| read_snm_mean: read SNM, 30 samples, 1.32 V, ss and ff at -40 and 125 C | 30 mV or more | lowest 169.1 mV, at ff, 125 C | CI of dc0d715, extracted row |
+| read_snm_sigma: the same | 157.5 mV or less | highest 16.8 mV, at ff, -40 C | CI of dc0d715, extracted row |
+| read SNM goal, mean - 4 sigma | 30 mV or more | 101.8 mV | CI of dc0d715, extracted row |
+| access: clock to valid Q from a standby row, 1.08 V | 8 ns or less | 3.95 tt, 5.23 ss, 3.09 ff, 3.82 sf, 4.16 fs | CI of dc0d715, extracted row |
+| active_power: write and read alternating between two rows, 50 MHz, tt, 1.2 V | 120 uW or less | 95.0 uW, with 0 read errors; the testbench drivers spend 4.27 uW more on the input pins | CI of dc0d715, extracted row |
+| model_access: the model's access time of a standby row against the transistors', 1.08 V | 15 % or less | 1.02 tt, 1.82 ss, 0.21 ff, 0.14 sf, 0.31 fs | CI of dc0d715, model against the extracted row |
+| logic_bench: failures of the self-checking bench around sram_ctrl and the model | 0 | 0 in 4,384 checks | CI of dc0d715, RTL and model |
+| logic_reset: output bits unknown after reset | 0 | 0 of 72 on the RTL, 0 of 72 on the synthesised netlist | CI of dc0d715, RTL and netlist |
+| flow_violations: routing DRC, antenna, slew, capacitance and fanout violations after the kit's OpenROAD flow | 0 | 0 | CI of dc0d715, routed sram_ctrl |
+| flow_setup_slack: worst setup slack at the slow and fast corners, 5% derate | 0 ns or more | 0.127 ns (slow corner) | CI of dc0d715, routed sram_ctrl |
+| flow_hold_slack: worst hold slack at the slow and fast corners, 5% derate | 0 ns or more | 0.122 ns (fast corner) | CI of dc0d715, routed sram_ctrl |
 
 The project adds rows of its own to the macro's configuration, and the drawn row has a configuration of its own (tt, ss and ff).
 
 | row | limit | result at each corner | run |
 |---|---|---|---|
-| standby_cells_held: cells holding less than half their cell supply at the standby operating points | 0 | 0 at every corner and supply | CI of afdd76e, extracted row |
-| parked_rows_selected: rows still selected with CLK parked high | 0 | 0 at every corner | CI of afdd76e, extracted row |
-| reset_during_write: bits in error after a reset in the data phase of a write | 0 | 0 at every corner | CI of afdd76e, extracted row |
-| senseamp_offset_sigma: sense amplifier offset, 30 samples | 25 mV or less | 11.89 tt, 10.55 ss, 9.96 ff, 11.29 sf, 10.88 fs | CI of afdd76e, schematic |
-| read_margin_mean, read_margin_sigma and their goal: data-line split at SAE less the sense amplifier's offset, 30 samples, mean - 4 sigma | above 0 (mean 0 or more, sigma 135 mV or less) | 57.5 mV over all corners, from the lowest mean (208.6 mV at sf) and the highest sigma (37.8 mV at ss); by corner 138.1 tt, 76.9 ss, 204.4 ff, 101.6 sf, 135.3 fs | CI of afdd76e, extracted row |
-| row_leakage: the row alone, clamps shorted over warm | 3 or more | 6.46 tt, 19.21 ss, 6.49 ff | CI of afdd76e, extracted row |
-| row_cells_held: cells of the clamped row not held | 0 | 0 at tt, ss and ff | CI of afdd76e, extracted row |
-| row DRC (kit deck) and LVS | 0 errors, match | 0 errors, match | CI of afdd76e, layout |
-| model_access_time: the model's access time of a standby row, 1.08 V | 8 ns or less | 3.91 tt, 5.14 ss, 3.10 ff, 3.82 sf, 4.14 fs | CI of d130867, model |
+| standby_cells_held: cells holding less than half their cell supply at the standby operating points | 0 | 0 at every corner and supply | CI of dc0d715, extracted row |
+| parked_rows_selected: rows still selected with CLK parked high | 0 | 0 at every corner | CI of dc0d715, extracted row |
+| reset_during_write: bits in error after a reset in the data phase of a write | 0 | 0 at every corner | CI of dc0d715, extracted row |
+| senseamp_offset_sigma: sense amplifier offset, 30 samples | 25 mV or less | 11.89 tt, 10.55 ss, 9.96 ff, 11.29 sf, 10.88 fs | CI of dc0d715, schematic |
+| read_margin_mean, read_margin_sigma and their goal: data-line split at SAE less the sense amplifier's offset, 30 samples, mean - 4 sigma | above 0 (mean 0 or more, sigma 135 mV or less) | 57.3 mV over all corners, from the lowest mean (208.6 mV at sf) and the highest sigma (37.8 mV at ss); by corner 139.4 tt, 76.7 ss, 204.4 ff, 101.6 sf, 135.3 fs | CI of dc0d715, extracted row |
+| row_leakage: the row alone, clamps shorted over warm | 3 or more | 6.46 tt, 19.21 ss, 6.49 ff | CI of dc0d715, extracted row |
+| row_cells_held: cells of the clamped row not held | 0 | 0 at tt, ss and ff | CI of dc0d715, extracted row |
+| row DRC (kit deck) and LVS | 0 errors, match | 0 errors, match | CI of dc0d715, layout |
+| model_access_time: the model's access time of a standby row, 1.08 V | 8 ns or less | 3.91 tt, 5.14 ss, 3.10 ff, 3.82 sf, 4.14 fs | CI of dc0d715, model |
 
 The drawn row is 65.4 um by 6.31 um (414.64 um2).
 
 ## What is not met
 
-The CI run of afdd76e ended SIGNOFF FAIL, so nothing is signed off. Every row of the specification was met in that run. What failed is the planted fault slow_delay_stage, a delay stage of the timing block drawn long: it raised the model's access time past 8 ns at tt, ss and ff, but the model bench gave no value at fs and sf, so the fault did not count as caught. It stands in signoff/pending, with the project's own measurement of LU.b and the wide-line spacing rules and the leakage ratio at sf below 125 C.
+The CI run of dc0d715 ended SIGNOFF PASS for the macro and for the drawn row. Two items stand in signoff/pending, outside what the locked corners judge: the project's own measurement of LU.b and the wide-line spacing rules, and the leakage ratio at sf below 125 C.
 
 The leakage ratio at sf and 1.08 V is 2.70 at 27 C and 2.91 at -40 C in the run of `make plots`, below the 3 that the specification asks at every corner. The locked corners take sf only at 125 C, where the ratio is 3.26, so no row of the CI run covers these points, although they lie inside the specification's ranges of supply and temperature. ss at 125 C, also outside the locked corners, gave 3.03. At sf and 27 C the settled cell supply is 609 mV and the wordline drivers alone draw 334 pA of the array's 1,537 pA warm current, so the clamps are strong at that point and the drivers' full-rail leakage dilutes the ratio. A weaker head clamp, paid for from the cold hold margin, or less leakage in the wordline drivers would raise it. Neither has been tried, and the point stands in signoff/pending. The run of `make plots` covers 1.08 V only.
 
