@@ -7,7 +7,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists logic benches layout picture plots test check function-tt standby-window clean
+.PHONY: all netlists logic benches layout picture plots test check function-tt function-full standby-window clean
 all: netlists logic benches layout
 
 netlists: $(NETLISTS)
@@ -48,6 +48,12 @@ check:
 
 function-tt: all
 	signoff sim signoff/tisane.toml function --corner tt
+
+# the function bench with the checkerboard first written through the ports into all 64
+# words, at every corner; about two and a half times the CI bench's cycles, so CI does not run it
+function-full: all
+	signoff sim signoff/tisane.toml function -D function_deck=function_full \
+	  --out build/signoff/function-full
 
 # the standby window of the first-cut clamps at typical (1.2 V, 27 C), without mismatch:
 # settled cell supply and hold margin from hold_snm, leakage ratio from leakage

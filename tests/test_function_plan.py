@@ -1,6 +1,8 @@
 import pathlib
 import sys
 
+import pytest
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 import gen_function  # noqa: E402
 from benchgen import COLUMNS, ROWS, word  # noqa: E402
@@ -20,18 +22,48 @@ def test_checkerboard_writes_every_word_once_with_opposite_data():
     assert all(first ^ second == 0b1111 for (_, first), (_, second) in zip(writes, writes[1:]))
 
 
-def test_plan_holds():
-    cycles, reads, _, memory = gen_function.plan()
-    gen_function.check_plan(cycles, reads, memory)
+@pytest.mark.parametrize("full", [False, True])
+def test_plan_holds(full):
+    cycles, reads, _, memory = gen_function.plan(full)
+    gen_function.check_plan(cycles, reads, memory, full)
 
 
-def test_every_write_reaches_the_memory_model():
-    cycles, _, _, memory = gen_function.plan()
-    last = {}
+@pytest.mark.parametrize("full", [False, True])
+def test_every_write_reaches_the_memory_model(full):
+    cycles, _, _, memory = gen_function.plan(full)
+    last = dict(gen_function.checkerboard())
     for cycle in cycles:
         if cycle.ce and cycle.we and cycle.rst_n:
             last[cycle.address] = cycle.data
     assert last == memory
+
+
+def test_short_plan_writes_every_row_select_and_corner_but_not_every_word():
+    cycles, _, _, _ = gen_function.plan()
+    written = {c.address for c in cycles if c.ce and c.we and c.rst_n}
+    assert {address // 4 for address in written} == set(range(ROWS))
+    assert {address % 4 for address in written} == set(range(4))
+    assert {word(row, select) for row in (0, ROWS - 1) for select in (0, 3)} <= written
+    assert len(written) < 4 * ROWS and len(cycles) < 60
+
+
+def test_full_plan_writes_every_word_first():
+    short, _, _, _ = gen_function.plan()
+    full, _, _, _ = gen_function.plan(full=True)
+    board = full[1:1 + 4 * ROWS]
+    assert sorted(c.address for c in board) == list(range(4 * ROWS))
+    assert len(full) == len(short) + 4 * ROWS
+
+
+def test_unwritten_cells_start_and_end_at_the_checkerboard():
+    cycles, _, _, memory = gen_function.plan()
+    written = {c.address for c in cycles if c.ce and c.we}
+    start = gen_function.opposite_to_first_writes(cycles)
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if word(row, column % 4) not in written:
+                assert start(row, column) == ((row + column) % 2 == 1)
+                assert gen_function.written(memory)(row, column) == start(row, column)
 
 
 def test_reads_follow_the_last_write():
