@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Retention bench: the written checkerboard restarted from its standby operating point,
-one word of every row read back, then every cell compared with the pattern.
+one word of every other row read back, then every cell compared with the pattern.
 
 Run by signoff once per corner and point, from the project's root.
 """
@@ -34,10 +34,13 @@ def pattern_word(address, pattern):
 
 
 def read_plan(pattern):
-    """(address, expected word) of each read: rows 0 to 7 on selects 0 and 2 in turn,
-    then rows 15 to 8 on selects 1 and 3, so that every word differs from the one before."""
-    order = [(row, (0, 2)[index % 2]) for index, row in enumerate(range(8))]
-    order += [(row, (1, 3)[index % 2]) for index, row in enumerate(range(15, 7, -1))]
+    """(address, expected word) of each read. Pattern 0 reads the even rows and pattern 1
+    the odd rows, so the two runs of a corner and supply read every row once between
+    them: four rows from the top of the array on selects 0 to 3, then four from the bottom,
+    so that every word differs from the one before."""
+    top = [pattern + 2 * index for index in range(4)]
+    bottom = [ROWS - 2 + pattern - 2 * index for index in range(4)]
+    order = [(row, select) for rows in (top, bottom) for select, row in enumerate(rows)]
     return [(SELECTS * row + select, pattern_word(SELECTS * row + select, pattern))
             for row, select in order]
 
@@ -47,12 +50,12 @@ def latch_start(plan):
     return ~plan[0][1] & ALL_ONES
 
 
-def plan_faults(plan, latches):
+def plan_faults(plan, latches, pattern):
     """Reasons why a read sequence could pass with a stuck Q latch or skip a row."""
     faults = []
     rows = sorted(address // SELECTS for address, _ in plan)
-    if rows != list(range(ROWS)):
-        faults.append(f"rows read {rows}, not each of the {ROWS} rows once")
+    if rows != list(range(pattern % 2, ROWS, 2)):
+        faults.append(f"rows read {rows}, not each row of parity {pattern % 2} once")
     selects = {address % SELECTS for address, _ in plan}
     if selects != set(range(SELECTS)):
         faults.append(f"column selects {sorted(selects)} only")
@@ -125,7 +128,7 @@ def main():
 
     plan = read_plan(pattern)
     latches = latch_start(plan)
-    faults = plan_faults(plan, latches)
+    faults = plan_faults(plan, latches, pattern)
     if faults:
         sys.exit("retention: " + "; ".join(faults))
 

@@ -10,14 +10,24 @@ from retention import latch_start, plan_faults, read_plan  # noqa: E402
 @pytest.mark.parametrize("pattern", [0, 1])
 def test_plan_holds(pattern):
     plan = read_plan(pattern)
-    assert plan_faults(plan, latch_start(plan)) == []
+    assert plan_faults(plan, latch_start(plan), pattern) == []
 
 
 @pytest.mark.parametrize("pattern", [0, 1])
-def test_each_row_once_and_every_select(pattern):
+def test_every_other_row_once_and_every_select(pattern):
     plan = read_plan(pattern)
-    assert sorted(address // 4 for address, _ in plan) == list(range(16))
+    assert sorted(address // 4 for address, _ in plan) == list(range(pattern, 16, 2))
     assert {address % 4 for address, _ in plan} == {0, 1, 2, 3}
+
+
+def test_both_patterns_read_every_row_once():
+    rows = [address // 4 for pattern in (0, 1) for address, _ in read_plan(pattern)]
+    assert sorted(rows) == list(range(16))
+
+
+def test_top_and_bottom_rows_are_read():
+    rows = {address // 4 for pattern in (0, 1) for address, _ in read_plan(pattern)}
+    assert {0, 1, 14, 15} <= rows
 
 
 @pytest.mark.parametrize("pattern", [0, 1])
@@ -41,23 +51,24 @@ def test_words_follow_the_checkerboard():
             assert word == sum(bit << index for index, bit in enumerate(bits))
 
 
-def test_patterns_are_inverse():
-    assert [word ^ 0b1111 for _, word in read_plan(0)] == [word for _, word in read_plan(1)]
-
-
 def test_repeated_word_is_caught():
-    # address order: row 0 select 1, then row 1 select 0 expect the same word
+    # row 2 on select 1 expects 1111, as row 0 on select 1 before it does
     plan = read_plan(0)
-    bad = [plan[0], (1, 0b1111), (4, 0b1111)] + plan[3:]
-    faults = plan_faults(bad, latch_start(bad))
+    bad = [plan[0], plan[1], (2 * 4 + 1, 0b1111)] + plan[3:]
+    faults = plan_faults(bad, latch_start(bad), 0)
     assert any("word of the read before" in fault for fault in faults)
 
 
 def test_latches_on_the_first_word_are_caught():
     plan = read_plan(0)
-    assert plan_faults(plan, plan[0][1])
+    assert plan_faults(plan, plan[0][1], 0)
 
 
 def test_missing_row_is_caught():
     plan = read_plan(1)[:-1]
-    assert plan_faults(plan, latch_start(plan))
+    assert plan_faults(plan, latch_start(plan), 1)
+
+
+def test_row_of_the_other_pattern_is_caught():
+    plan = read_plan(0)
+    assert plan_faults(plan, latch_start(plan), 1)

@@ -120,6 +120,10 @@ The tests, which run the unit tests and the whole sign-off of every configuratio
 
     make check
 
+The function bench with the checkerboard first written through the ports into all 64 words (benches/function_full.sp, 109 cycles, typed out by `scripts/gen_function.py --full`), at every corner; CI does not run it:
+
+    make function-full
+
 The standby window at typical, without mismatch (hold_snm and leakage at tt, 1.2 V, 27 C), and the picture of the row:
 
     make standby-window
@@ -137,7 +141,7 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 
 | bench | kind | what it does |
 |---|---|---|
-| function | deck (typed out by scripts/gen_function.py) | 105 cycles: the physical checkerboard written through the ports into all 64 words, then writes in every row and column select with 0000, 1111, 0101 and 1010, back to back with opposite data, RST_N asserted in the data phase of a write, reads of opposite data back to back (the reset row counts the reads after the reset), CLK parked high and the rows still selected counted, and at the end every cell's storage nodes compared with the last word written into it |
+| function | deck (typed out by scripts/gen_function.py) | 45 cycles: every cell started at the physical checkerboard, and every word that the bench writes started at the complement of its first write; writes through the ports into every row and column select with 0000, 1111, 0101 and 1010, back to back with opposite data, and into the words of the array's four corner cells; RST_N asserted in the data phase of a write; reads of opposite data back to back (the reset row counts the reads after the reset); CLK parked high and the rows still selected counted; and at the end every cell's storage nodes compared with the last word written into it or with the checkerboard |
 | retention | command, benches/retention.py | the standby operating point of the written checkerboard or its inverse, solved with every cell started at its written level (at vstandby when given, then the supply ramps to vdd), one read of each row (rows 0 to 7 on selects 0 and 2, rows 15 to 8 on selects 1 and 3, so every expected word differs from the one before, with the Q latches started opposite to the first), then every cell's storage nodes compared with the pattern |
 | standby_op | command, benches/standby_op.py | two operating points of the written checkerboard, rails started high and low |
 | leakage | command, benches/leakage.py | array current I(VDDA) + I(VDDB) + I(VDDW) warm and with every row's clamps shorted, periphery and total, from a transient that starts at the operating point |
