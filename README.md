@@ -142,7 +142,7 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 | bench | kind | what it does |
 |---|---|---|
 | function | deck (typed out by scripts/gen_function.py) | 45 cycles: every cell started at the physical checkerboard, and every word that the bench writes started at the complement of its first write; writes through the ports into every row and column select with 0000, 1111, 0101 and 1010, back to back with opposite data, and into the words of the array's four corner cells; RST_N asserted in the data phase of a write; reads of opposite data back to back (the reset row counts the reads after the reset); CLK parked high and the rows still selected counted; and at the end every cell's storage nodes compared with the last word written into it or with the checkerboard |
-| retention | command, benches/retention.py | the standby operating point of the written checkerboard or its inverse, solved with every cell started at its written level (at vstandby when given, then the supply ramps to vdd), one read of each row (rows 0 to 7 on selects 0 and 2, rows 15 to 8 on selects 1 and 3, so every expected word differs from the one before, with the Q latches started opposite to the first), then every cell's storage nodes compared with the pattern |
+| retention | command, benches/retention.py | the standby operating point of the written checkerboard or its inverse, solved with every cell started at its written level (at vstandby when given, then the supply ramps to vdd), one read of every other row from its standby rails (the even rows with the checkerboard, the odd rows with its inverse, so the two runs of a corner and supply read every row; rows 0, 2, 4 and 6 on selects 0 to 3, then rows 14, 12, 10 and 8, shifted by one row for the inverse, so every expected word differs from the one before, with the Q latches started opposite to the first), then every cell's storage nodes compared with the pattern |
 | standby_op | command, benches/standby_op.py | two operating points of the written checkerboard, rails started high and low |
 | leakage | command, benches/leakage.py | array current I(VDDA) + I(VDDB) + I(VDDW) warm and with every row's clamps shorted, periphery and total, from a transient that starts at the operating point |
 | hold_snm, read_snm | decks with tisane.snm_post | one extracted row with its VPWR and VGND held at their operating-point values by bench sources; butterfly of cell 1 by forcing its Q and QB by their extracted names, each swept from the top rail down, in standby (hold) or with the row open and the bitlines precharged, so the foot switch carries all 16 read currents (read) |
