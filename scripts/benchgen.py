@@ -233,17 +233,19 @@ def opposite_to_first_writes(cycles):
 
 
 # Where a row opens from standby (its rails recovering, its wordline rising) a large step
-# gave a NaN Newton iterate that no smaller step recovered from. The step is held to
-# OPENING_STEP over OPENING (ns after each edge that opens a row), where 100 ps still
-# stopped the function bench at sf and fs and retention at 0.95 V, and is left to the
-# circuit's edges elsewhere. The window covers the whole pulse: with the longer bitline
-# margin the pulse ends about 5.5 ns after the edge at ss, and a window that closed at
-# 5.0 ns let the function bench stop there. On the extracted row 50 ps still stopped
-# three runs inside the window, and one at ss just after CLK fell, so the step is 25 ps
-# and a second window (FALL, ns from the falling edge) covers the fall.
+# gave a NaN Newton iterate that no smaller step recovered from, and so did the sense
+# amplifier firing and the cells flipping in a write. The step is held to OPENING_STEP over
+# OPENING (ns after each edge that opens a row) and over FALL (ns from the clock's fall in
+# that cycle), and is left to the circuit's edges elsewhere. OPENING runs from before SEL
+# rises at ff (0.8 ns) to past the sense amplifier at ss (5.0 ns) and the end of a write's
+# rail disturbance at ss (5.5 ns). The wordline's fall and the precharge (3.2 to 3.5 ns at
+# ff, 6.7 to 7.6 ns at ss) take free steps, which cost fewer iterations there than the held
+# step. FALL keeps the step held over the registers' response to the fall, where the
+# truncation error holds it under 25 ps for 0.25 ns, and past the 0.67 ns after the fall
+# where a free step once stopped the function bench at ss.
 OPENING_STEP = 0.025
-OPENING = (0.3, 7.5)
-FALL = (-0.2, 1.5)
+OPENING = (0.3, 5.6)
+FALL = (-0.2, 1.0)
 SOLVER = ".option klu"
 
 

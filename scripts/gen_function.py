@@ -6,7 +6,7 @@ import sys
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchgen import (CORE, FALL, PERIOD, ROWS, SOLVER, edge_time, figures, held_cells,  # noqa: E402
+from benchgen import (CORE, OPENING, ROWS, SOLVER, edge_time, figures, held_cells,  # noqa: E402
                       hold_checks, idle, includes, macro, openings, opposite_to_first_writes,
                       read, read_checks, sources, storage_nodes, transient, word, write)
 
@@ -24,12 +24,10 @@ CORNERS = [(word(ROWS - 1, 0), EVEN), (word(ROWS - 1, 3), ODD)]
 RESET_DELAY = "2.2 + 4 * (1.32 - vdd)"
 SELECT_CHECK = 12.0
 
-# The function run at ss stopped with 'timestep too small' where the step is held again
-# 0.2 ns before CLK falls, twice (559.8 ns with the window closing 7.5 ns after the edge,
-# 979.8 ns with it closing at 8.5 ns), each time after the free steps that follow the
-# window. This bench holds the 25 ps step from 0.3 ns after each opening edge to the end
-# of the fall's window, so no free step comes between them.
-FUNCTION_OPENING = (0.3, PERIOD / 2 + FALL[1])
+# With the window closing 7.5 ns after the edge, the run at ss twice stopped where the step
+# is held again before CLK falls, and the bench then held it from the edge to the end of the
+# fall's window. The narrower windows of the other macro benches now hold it here too.
+FUNCTION_OPENING = OPENING
 
 
 def row_data(row):
