@@ -154,7 +154,7 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 
 The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain.
 
-The macro transients (function, retention, power, access) start with every cell holding a level (an .ic on each Q and QB, released after the operating point; retention and access take their levels from the standby operating point), use KLU and run with gear integration. A row that opens from standby gave a Newton iterate that was NaN at every node on a large step, and no smaller step recovered (doc/notes/timestep-too-small.md). The step is therefore held to 25 ps from 0.3 to 7.5 ns after every clock edge that starts an access, which covers the whole pulse, and from 0.2 ns before to 1.5 ns after the clock's fall in that cycle, and is left to the circuit's edges in the quiet part of each cycle. ngspice has no maximum step by window, so the control block pauses the transient at each end of the window and resumes it with the variable nostepsizelimit cleared or set (doc/notes/opening-step-window.md). No deck carries a node shunt. A macro bench prints its figures only when its transient reached every pause and its end, and each prints cpu_s_per_cycle and iterations_per_cycle. The power bench's input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin.
+The macro transients (function, retention, power, access) start with every cell holding a level (an .ic on each Q and QB, released after the operating point; retention and access take their levels from the standby operating point), use KLU and run with gear integration. A row that opens from standby gave a Newton iterate that was NaN at every node on a large step, and no smaller step recovered (doc/notes/timestep-too-small.md). The step is therefore held to 25 ps from 0.3 to 5.6 ns after every clock edge that starts an access, which covers the row's opening, the sense amplifier and a write's flip at every corner, and from 0.2 ns before to 1.0 ns after the clock's fall in that cycle. It is left to the circuit's edges elsewhere, including the wordline's fall and the precharge. ngspice has no maximum step by window, so the control block pauses the transient at each end of the window and resumes it with the variable nostepsizelimit cleared or set (doc/notes/opening-step-window.md). No deck carries a node shunt. A macro bench prints its figures only when its transient reached every pause and its end, and each prints cpu_s_per_cycle and iterations_per_cycle. The power bench's input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin.
 
 The model, logic, reset and flow benches have no corners except model, which runs at every corner at 1.08 V. The model takes no figure from the transistor read that it is compared with. Each figure comes from a block simulation at the same corner, and the model adds the steps as the pulse runs them: CLK to ACC, ACC to SEL, SEL to WL (with each rail's recovery checked at WL rise), and CLK to SAE from the control path, the data-line split at SAE from the split rate and lag measured in the row deck, and SAE to Q from the sense amplifier's time at the split it sees. A row that stands by takes its settled cell supply, and loses its data in the model when that supply is below the lowest supply at which a lone cell holds. The model reads AQ, WEQ and DQ through the pulse as the decoder and write drivers do, so a register that moves during an access spoils the words that it touches.
 
@@ -172,7 +172,7 @@ The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the b
 
 ## CPU time
 
-A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 32.3 to 37.4 s of CPU and 1,433 to 1,642 Newton iterations in the function runs (ss the most), 28.1 to 36.5 s in the retention runs, and 47.4 s and 2,093 iterations in the power run at reltol 1e-4, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of dc0d715, where up to eight simulations shared the 8 cores. The architecture's budget of 12 s a cycle is not met. The function bench holds the 25 ps step from 0.3 ns after each opening edge to 1.5 ns after the clock's fall, because at ss free steps between its two windows stopped it twice (doc/notes/function-ss-after-precharge.md); the other macro benches keep the two windows with free steps between them (doc/notes/opening-step-window.md). Each step inside the windows takes about five Newton iterations. The model bench took 160 to 194 s of CPU at each corner in that run, 81 to 101 s of it in its block simulations and the rest in its own transistor read. The 150 read margin samples took 9,663 s of CPU together, against 14,399 s in the CI run of afdd76e, before the offset search stopped reloading its deck (doc/notes/read-margin-search-cost.md).
+A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 32.3 to 37.4 s of CPU and 1,433 to 1,642 Newton iterations in the function runs (ss the most), 28.1 to 36.5 s in the retention runs, and 47.4 s and 2,093 iterations in the power run at reltol 1e-4, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of dc0d715, where up to eight simulations shared the 8 cores. The architecture's budget of 12 s a cycle is not met. Every macro bench now holds the step over the same two windows, narrower than in that run. On the first cycles of the function and retention decks, run by hand, they took 9 to 13 % of the Newton iterations of a cycle away at ss and 15 to 24 % at ff (see the note on the macro cycle's iterations). A held step takes 3.3 to 4 iterations while the pulse is under way, and no tolerance tried lowered that by more than a few percent. The model bench took 160 to 194 s of CPU at each corner in that run, 81 to 101 s of it in its block simulations and the rest in its own transistor read. The 150 read margin samples took 9,663 s of CPU together, against 14,399 s in the CI run of afdd76e, before the offset search stopped reloading its deck (doc/notes/read-margin-search-cost.md).
 
 CI took 6,164 s (103 minutes) of wall time on 8 cores in the CI run of dc0d715 on 2026-12-26 (`ci wall time` in its log), within the 120 minutes allowed, and over both the specification's aim of 30 minutes and the 60 minutes that the plan aimed at. The transistor rows took 5,588 s of it and the planted faults 560 s. The function run at ss (about 65 minutes) is the longest single run. The CI run of 40b73ee went past the 120 minutes in its planted-fault runs, and the run of afdd76e had taken 6,660 s.
 

@@ -50,3 +50,7 @@ With the bitline margin at 12 stages (see the note on the extracted row's bitlin
 ## 25 ps and a window at the clock's fall
 
 On the extracted row, the CI run of df88ee5 stopped three macro transients inside the 50 ps window and one (function at ss) 0.67 ns after CLK fell, where the step was left free (see the note on the extracted row's transient stops). The step in the window is now 25 ps, and a second window runs from 0.2 ns before to 1.5 ns after the clock's fall in every cycle that starts an access.
+
+## Narrower windows
+
+The opening window now closes 5.6 ns after the edge, past the sense amplifier and a write's flip at ss, and the fall's window closes 1.0 ns after the fall. The function bench holds the step over the same windows as the other macro benches (see the note on the macro cycle's iterations).
