@@ -26,9 +26,8 @@ STOP = 8.0
 SETTLE = 1.0
 
 # At reltol 1e-3 one search step at fs stopped with 'timestep too small' on VPWR as the
-# wordline rose, so the read runs at 1e-4, as the access bench does. The search opens
-# no row and runs at 1e-3. Its steps had reloaded the deck with reset, which dropped an
-# option set in the control block, so 1e-3 is what they ran at.
+# wordline rose, so the read runs at 1e-4, as the access bench does. The search starts
+# after the row has opened and runs at 1e-3, the tolerance of every search so far.
 READ_TOLERANCE = "option reltol=1e-4"
 SEARCH_TOLERANCE = "option reltol=1e-3"
 
@@ -36,19 +35,34 @@ SEARCH_TOLERANCE = "option reltol=1e-3"
 # -40 C the bench's 1e-21 A doubled the Newton iterations of every step.
 SEARCH_OPTIONS = ".option gmin=1e-21 abstol=1e-12"
 
-# The search steps address this row, which has no instance, because opening row 0
-# again under the forced data lines stopped two sf samples with 'timestep too small'
-# on VPWR even at reltol 1e-4.
-SEARCH_ROW = 1
-
-# offset search: the split runs from -RANGE to +RANGE in STEPS halvings, 0.8 mV apart
+# offset grid: -RANGE to +RANGE in 2**STEPS intervals, 0.8 mV apart
 RANGE = 0.1
 STEPS = 8
+GRID = 2 ** STEPS
 
-# A 50 ps limit stopped one search step of two samples at ff and two at sf with
-# 'timestep too small' in the row's wordline driver, and at ff sample 25 it turned the
-# latch's decision at zero split; with 25 ps and with 10 ps the offsets agree within 0.8 mV.
+# the search starts on the middle quarter of the grid (+-25 mV) and widens to an end of
+# the grid only when a probe of its own end finds the offset beyond it
+START_LOW = 3 * GRID // 8
+START_HIGH = 5 * GRID // 8
+
+# a step that leaves Q further than a third of the supply from both rails fails the search
+DECIDED = 1 / 3
+
+# at most six halvings of the middle quarter, its end, seven halvings of the widened
+# part and the end of the grid
+PROBE_LIMIT = 16
+
+# A 50 ps limit turned the latch's decision at zero split at ff sample 25, and
+# 25 ps and 10 ps agree within 0.8 mV, so the search steps keep 25 ps.
 SEARCH_MAX_STEP = "25p"
+
+# The read saves its state when SPB starts to fall, three gates ahead of SAE, and every
+# search step starts from that state with the sense amplifier and the data lines
+# left free to settle on the forced levels.
+LEAD_NODE = "xtiming.spb"
+LEAD_LEVEL = 0.9
+FREE_NODES = {"xcolumn.dl0", "xcolumn.dlb0"} | {f"xcolumn.xsense0.{node}" for node in ("s", "sb", "t", "si", "sbi")}
+LEAD_FILE = "lead.txt"
 
 
 def bitline_wire_ff(column=COLUMN):
@@ -89,10 +103,9 @@ def address_bits(row=ROW):
     return [(address >> bit) & 1 for bit in range(ADDRESS_BITS)]
 
 
-def circuit(clock=True, search=False):
-    """The column between its bench buffers; the clock stays low unless clock is set.
-
-    With search set, DL0 and DLB0 are forced and the address is on the search row."""
+def circuit(clock="edge", search=False):
+    """The column between its bench buffers, with the clock rising at CLOCK_EDGE, held
+    "low" or held "high". With search set, DL0 and DLB0 are forced."""
     lines = [".include $ROOT/build/cells/bitcell.spice",
              ".include $ROOT/spice/decoder.spice",
              ".include $ROOT/spice/column.spice",
@@ -126,7 +139,8 @@ def circuit(clock=True, search=False):
 
     # CEQ, WEQ and the address are registered before ACC in the macro, so the
     # bench holds them at the read's values from the start
-    edge = f"pwl(0 0 {CLOCK_EDGE:g}n 0 {CLOCK_EDGE + 0.1:g}n {{vdd}})" if clock else "0"
+    edge = {"edge": f"pwl(0 0 {CLOCK_EDGE:g}n 0 {CLOCK_EDGE + 0.1:g}n {{vdd}})",
+            "low": "0", "high": "{vdd}"}[clock]
     lines += ["VDDA vdda 0 {vdd}",
               "VDD vdd 0 {vdd}",
               "VDDB vddb 0 {vdd}",
@@ -137,7 +151,7 @@ def circuit(clock=True, search=False):
               "XBCLK clk in_clk vbench 0 sg13g2_buf_1",
               "XBCEQ ceq in_ceq vbench 0 sg13g2_buf_1",
               "XBWEQ weq in_weq vbench 0 sg13g2_buf_1"]
-    for bit, level in enumerate(address_bits(SEARCH_ROW if search else ROW)):
+    for bit, level in enumerate(address_bits()):
         lines.append(f"VA{bit} in_a{bit} 0 {'{vdd}' if level else '0'}")
         lines.append(f"XBA{bit} a{bit} in_a{bit} vbench 0 sg13g2_buf_1")
     for bit in range(DATA_BITS):
@@ -198,7 +212,7 @@ def held_check():
 def read_deck(relaxed, vdd):
     stop = f"{STOP:g}n"
     saves = (f"save v(vdd) v(clk) v(sae) v(wl) v(vpwr) v(vgnd) v(bl{COLUMN}) v(blb{COLUMN}) "
-             "v(xcolumn.dl0) v(xcolumn.dlb0) v(q0)")
+             f"v(xcolumn.dl0) v(xcolumn.dlb0) v(q0) v({LEAD_NODE})")
     lines = ["* read_margin: first read of a standby row"]
     lines += standby.header(klu=False) + circuit() + standby.nodesets(relaxed, SOURCE_NODES)
     lines += [standby.TOLERANCES, ".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
@@ -208,10 +222,17 @@ def read_deck(relaxed, vdd):
               "set vgnd_op = \"$&vgnd_op\"",
               "print lost standby_supply_mv",
 
-              # the read ends once Q has been sampled
+              # the read leaves its state for the search, and ends once Q has been sampled
               READ_TOLERANCE, saves,
-              f"stop when v(sae) gt {vdd / 2:g}",
+              f"stop when v({LEAD_NODE}) lt {LEAD_LEVEL * vdd:g}",
               f"tran 10p {stop} 0 50p",
+              f"wrnodev {LEAD_FILE}",
+              "let lead_at_ns = 1e9 * time[length(time) - 1]",
+              "let lead_sae = v(sae)[length(time) - 1]",
+              "print lead_at_ns lead_sae",
+              "delete all",
+              f"stop when v(sae) gt {vdd / 2:g}",
+              "resume",
               "delete all",
               f"let read_end = time[length(time) - 1] + {SETTLE + 0.1:g}e-9",
               "stop when time ge $&read_end",
@@ -245,41 +266,105 @@ def read_deck(relaxed, vdd):
     return lines
 
 
-def search_deck(relaxed, mid, sample_at_ns, vdd):
-    """The offset search, in a deck of its own: every step repeats the access with DL0
-    and DLB0 held through 1 ohm and the address on a row that the bench leaves out, so
-    that no row opens. Its operating points may need gmin stepping, which the read's
-    standby point may not; set variables carry the bounds past destroy."""
+def search_deck(lead, mid, sample_at_ns, lead_at_ns, vdd):
+    """The offset search, in a deck of its own: every step starts from the read's state
+    at lead_at_ns with DL0 and DLB0 held through 1 ohm, the clock high and the row open,
+    and reads Q 1 ns after SAE. The probes bracket the offset on the grid of a
+    bisection of +-RANGE in STEPS halvings, so a decision that changes once gives the
+    bisection's figure. Set variables carry the bracket past destroy."""
+    missing = sorted(node for node in FREE_NODES | {LEAD_NODE, "sae"} if node not in lead)
+    if missing:
+        sys.exit(f"read_margin: the read's state lacks {', '.join(missing)}")
+    start = [f".ic v({node})={value:.6g}" for node, value in sorted(lead.items())
+             if node not in FREE_NODES and node not in SOURCE_NODES and "#" not in node]
+    free = standby.nodesets({node: lead[node] for node in FREE_NODES})
+    width = 2 * RANGE / GRID
     lines = ["* read_margin: offset search of the same sense amplifier"]
-    lines += standby.header() + circuit(search=True) + standby.nodesets(relaxed, SOURCE_NODES)
+    lines += standby.header() + circuit(clock="high", search=True) + start + free
     lines += [SEARCH_OPTIONS, ".control", "set num_threads=1", SEARCH_TOLERANCE,
               f"set mid = {mid:.6g}",
-              f"set sample_at = {sample_at_ns:.6g}n",
-              f"set search_stop = {sample_at_ns + 0.1:.6g}n",
-              f"set lower = -{RANGE:g}",
-              f"set upper = {RANGE:g}",
-              "set steps = 0",
-              f"repeat {STEPS}",
-              "  destroy all",
-              "  let trial = ($lower + $upper) / 2",
-              f"  let dl_level = {vdd:g} - (abs(trial) - trial) / 2",
-              f"  let dlb_level = {vdd:g} - (abs(trial) + trial) / 2",
-              "  alter vfdl dc = dl_level",
-              "  alter vfdlb dc = dlb_level",
-              "  save v(q0)",
-              f"  tran 10p $search_stop 0 {SEARCH_MAX_STEP}",
-              "  meas tran q_forced find v(q0) at=$sample_at",
-              "  if q_forced > $mid",
-              "    set upper = \"$&trial\"",
-              "  else",
-              "    set lower = \"$&trial\"",
+              f"set low_rail = {DECIDED * vdd:.6g}",
+              f"set high_rail = {(1 - DECIDED) * vdd:.6g}",
+              f"set sample_at = {sample_at_ns - lead_at_ns:.6g}n",
+              f"set search_stop = {sample_at_ns - lead_at_ns + 0.1:.6g}n",
+              f"set low = {START_LOW}",
+              f"set high = {START_HIGH}",
+              "set low_read = 0",
+              "set high_read = 0",
+              "set probes = 0",
+              "set undecided = 0",
+              "set outside = 0",
+              "set finished = 0",
+              f"repeat {PROBE_LIMIT}",
+              "  if $finished = 0",
+              "    destroy all",
+
+              # halve the bracket, else probe an end that no step has read
+              "    let probe = $low",
+              "    if $high - $low > 1",
+              "      let probe = floor(($low + $high) / 2)",
+              "    else",
+              "      if $low_read = 1",
+              "        let probe = $high",
+              "      end",
+              "    end",
+              "    set probe = \"$&probe\"",
+              f"    let trial = {-RANGE:g} + $probe * {width:.8g}",
+              f"    let dl_level = {vdd:g} - (abs(trial) - trial) / 2",
+              f"    let dlb_level = {vdd:g} - (abs(trial) + trial) / 2",
+              "    alter vfdl dc = dl_level",
+              "    alter vfdlb dc = dlb_level",
+              "    save v(q0)",
+              f"    tran 10p $search_stop 0 {SEARCH_MAX_STEP}",
+              "    meas tran q_forced find v(q0) at=$sample_at",
+              "    let count = $probes + 1",
+              "    set probes = \"$&count\"",
+              "    if q_forced > $low_rail",
+              "      if q_forced < $high_rail",
+              "        set undecided = 1",
+              "        set finished = 1",
+              "      end",
+              "    end",
+
+              # A 1 moves the high end down and a 0 the low end up. An end that reads against
+              # the bracket widens it to the end of the grid, and the end of the grid fails.
+              "    if q_forced > $mid",
+              "      if $probe = $low",
+              "        if $low = 0",
+              "          set outside = 1",
+              "          set finished = 1",
+              "        end",
+              "        set low = 0",
+              "      end",
+              "      set high = $probe",
+              "      set high_read = 1",
+              "    else",
+              "      if $probe = $high",
+              f"        if $high = {GRID}",
+              "          set outside = 1",
+              "          set finished = 1",
+              "        end",
+              f"        set high = {GRID}",
+              "      end",
+              "      set low = $probe",
+              "      set low_read = 1",
+              "    end",
+              "    if $high - $low = 1",
+              "      if $low_read = 1",
+              "        if $high_read = 1",
+              "          set finished = 1",
+              "        end",
+              "      end",
+              "    end",
               "  end",
-              "  let count = $steps + 1",
-              "  set steps = \"$&count\"",
               "end",
-              "let offset_mv = 1e3 * ($lower + $upper) / 2",
-              "let search_steps = $steps",
-              "print offset_mv search_steps",
+              f"let offset_mv = 1e3 * ({-RANGE:g} + ($low + 0.5) * {width:.8g})",
+              "let search_probes = $probes",
+              "let search_width = $high - $low",
+              "let search_bracketed = $low_read * $high_read",
+              "let search_undecided = $undecided",
+              "let search_outside = $outside",
+              "print offset_mv search_probes search_width search_bracketed search_undecided search_outside",
               ".endc", ".end"]
     return lines
 
@@ -291,7 +376,21 @@ SOURCE_NODES = {"vbench", "vdd", "vdda", "vddb", "tie_decades", "fdl", "fdlb",
 
 FIGURES = ("lost", "standby_supply_mv", "split_mv", "bitline_split_mv", "wl_to_sae_ps",
            "clk_to_sae_ps", "vgnd_at_sae_mv", "vpwr_at_sae_mv", "read_one", "start_moved_mv",
-           "mid", "sample_at_ns")
+           "mid", "sample_at_ns", "lead_at_ns", "lead_sae")
+
+SEARCH_FIGURES = ("offset_mv", "search_probes", "search_width", "search_bracketed",
+                  "search_undecided", "search_outside")
+
+
+def search_failure(found):
+    """Why the search's figures give no offset, or None when they do."""
+    if found["search_undecided"]:
+        return "met a step that left Q between a third and two thirds of the supply"
+    if found["search_outside"]:
+        return f"found the offset beyond +-{1e3 * RANGE:g} mV"
+    if found["search_width"] != 1 or not found["search_bracketed"]:
+        return f"ended after {found['search_probes']:g} probes without bracketing the offset"
+    return None
 
 
 def main():
@@ -300,11 +399,13 @@ def main():
     ties = [("vpwr", "vdd"), ("vgnd", "0")]
 
     # standby point: periphery settled on tied rails, ties opened, then a true op
-    quiet = circuit(clock=False)
+    quiet = circuit(clock="low")
     settled = standby.settle("settle", quiet, ties, start_levels(vdd))
     relaxed = standby.relax("relax", quiet, ties, settled, SOURCE_NODES)
+    standby_cpu = standby.child_cpu_seconds()
 
     found = standby.measure("read", read_deck(relaxed, vdd), FIGURES)
+    read_cpu = standby.child_cpu_seconds() - standby_cpu
     if found["lost"]:
         sys.exit(f"read_margin: {found['lost']:g} cells below half their cell supply at the standby point")
     # the transient solves its own operating point, which must be the one checked
@@ -313,11 +414,18 @@ def main():
     if not found["read_one"]:
         sys.exit("read_margin: the read returned 0 where the cell holds 1")
 
+    # the search starts from the read's state before SAE, so SAE must not have begun to rise
+    if found["lead_sae"] > 0.1 * vdd or found["lead_at_ns"] < CLOCK_EDGE + 1:
+        sys.exit(f"read_margin: the read's state at {found['lead_at_ns']:.3f} ns, with SAE at "
+                 f"{found['lead_sae']:.3f} V, cannot start the search")
+    lead = standby.read_levels(LEAD_FILE)
+
     # the search runs only for a read that stands
-    found.update(standby.measure("search", search_deck(relaxed, found["mid"], found["sample_at_ns"], vdd),
-                                 ("offset_mv", "search_steps"), gmin_stepping=True))
-    if found["search_steps"] != STEPS:
-        sys.exit(f"read_margin: the offset search stopped after {found['search_steps']:g} steps")
+    search = search_deck(lead, found["mid"], found["sample_at_ns"], found["lead_at_ns"], vdd)
+    found.update(standby.measure("search", search, SEARCH_FIGURES, gmin_stepping=True))
+    failure = search_failure(found)
+    if failure:
+        sys.exit(f"read_margin: the offset search {failure}")
 
     # a 1 is read, so the margin is the split above the offset
     print(f"margin_mv = {found['split_mv'] - found['offset_mv']:.2f}")
@@ -326,7 +434,12 @@ def main():
     for name in ("bitline_split_mv", "wl_to_sae_ps", "clk_to_sae_ps", "vgnd_at_sae_mv",
                  "vpwr_at_sae_mv", "standby_supply_mv"):
         print(f"{name} = {found[name]:.2f}")
-    print(f"cpu_s = {standby.child_cpu_seconds():.1f}")
+    print(f"search_probes = {found['search_probes']:g}")
+    total_cpu = standby.child_cpu_seconds()
+    print(f"cpu_standby_s = {standby_cpu:.1f}")
+    print(f"cpu_read_s = {read_cpu:.1f}")
+    print(f"cpu_search_s = {total_cpu - standby_cpu - read_cpu:.1f}")
+    print(f"cpu_s = {total_cpu:.1f}")
 
 
 if __name__ == "__main__":

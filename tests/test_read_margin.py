@@ -1,6 +1,8 @@
 import importlib.util
+import os
 import pathlib
 import re
+import subprocess
 
 import pytest
 
@@ -65,11 +67,26 @@ def test_held_check_counts_every_cell_lost_until_it_is_shown_held():
     assert sum(1 for line in lines if re.match(r"let lost = lost - ", line)) == total
 
 
-def test_clock_stays_low_for_the_standby_point():
-    quiet = [line for line in bench.circuit(clock=False) if line.startswith("VCLK")]
+def test_clock_stays_low_for_the_standby_point_and_high_for_the_search():
+    quiet = [line for line in bench.circuit(clock="low") if line.startswith("VCLK")]
     assert quiet == ["VCLK in_clk 0 0"]
+    held = [line for line in bench.circuit(clock="high", search=True) if line.startswith("VCLK")]
+    assert held == ["VCLK in_clk 0 {vdd}"]
     running = [line for line in bench.circuit() if line.startswith("VCLK")]
     assert "pwl(" in running[0]
+
+
+def instances(lines):
+    return [line.split()[0] for line in lines if line[:1] in "XMCR"]
+
+
+def test_search_keeps_the_device_order_and_the_address_of_the_read():
+    # ngspice draws mismatch in netlist order, so the same order is the same sample
+    read = bench.circuit()
+    search = bench.circuit(clock="high", search=True)
+    assert instances(read) == instances(search)
+    address = [line for line in read if line.startswith("VA")]
+    assert address == [line for line in search if line.startswith("VA")]
 
 
 def test_forcing_is_open_during_the_read_and_firm_in_the_search():
@@ -79,3 +96,102 @@ def test_forcing_is_open_during_the_read_and_firm_in_the_search():
     assert re.search(r"^RFDLB fdlb xcolumn\.dlb0 1e17$", read, re.MULTILINE)
     assert re.search(r"^RFDL fdl xcolumn\.dl0 1$", search, re.MULTILINE)
     assert re.search(r"^RFDLB fdlb xcolumn\.dlb0 1$", search, re.MULTILINE)
+
+
+LEAD = {"xcolumn.dl0": 1.1, "xcolumn.dlb0": 1.1, "xcolumn.xsense0.s": 1.1, "xcolumn.xsense0.sb": 1.1,
+        "xcolumn.xsense0.t": 0.9, "xcolumn.xsense0.si": 0.0, "xcolumn.xsense0.sbi": 0.0,
+        "xcolumn.xsense0.y": 1.2, "q0": 0.0, "sae": 0.0, "xtiming.spb": 1.0, "vdd": 1.2, "fdl": 1.2}
+
+
+def search_lines(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    return bench.search_deck(LEAD, 0.6, 1.0, 0.5, 1.2)
+
+
+def test_search_starts_from_the_lead_with_the_sense_amplifier_free(monkeypatch):
+    lines = search_lines(monkeypatch)
+    held = {re.match(r"\.ic v\((\S+)\)", line).group(1) for line in lines if line.startswith(".ic")}
+    assert held == {"xcolumn.xsense0.y", "q0", "sae", "xtiming.spb"}
+    free = {re.match(r"\.nodeset v\((\S+)\)", line).group(1) for line in lines if line.startswith(".nodeset")}
+    assert free == bench.FREE_NODES
+    assert "set sample_at = 0.5n" in lines
+
+
+def test_search_starts_on_the_middle_quarter_of_the_bisection_grid():
+    width = 2 * bench.RANGE / bench.GRID
+    assert width == pytest.approx(0.78125e-3)
+    assert -bench.RANGE + bench.START_LOW * width == pytest.approx(-0.025)
+    assert -bench.RANGE + bench.START_HIGH * width == pytest.approx(0.025)
+
+
+# A comparator in place of the column: Q0 is high when DL0 - DLB0 exceeds the
+# threshold, and sits at mid-supply inside an optional band.
+TOY = """* toy comparator
+VFDL fdl 0 1.2
+VFDLB fdlb 0 1.2
+RFDL fdl xcolumn.dl0 1
+RFDLB fdlb xcolumn.dlb0 1
+BQ q0 0 v = {decision}
+RQ q0 0 1k
+"""
+
+
+def run_search(monkeypatch, tmp_path, decision):
+    lines = search_lines(monkeypatch)
+    control = lines[lines.index(".control"):]
+    deck = tmp_path / "search.sp"
+    deck.write_text(TOY.format(decision=decision) + "\n".join(control) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, env={**os.environ, "HOME": str(tmp_path)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    return bench.standby.figures(result.stdout)
+
+
+def threshold(split):
+    return f"(v(xcolumn.dl0) - v(xcolumn.dlb0) > {split}) ? 1.2 : 0"
+
+
+@pytest.mark.parametrize("split, offset_mv", [
+    (0.0123, 12.109375),     # inside the first bracket, between grid points 143 and 144
+    (-0.04, -40.234375),     # below it, so the bracket widens to the grid's low end
+    (0.0999, 99.609375),     # in the last interval, whose end is probed
+    (-0.0999, -99.609375),
+])
+def test_search_brackets_a_known_threshold_as_the_bisection_does(monkeypatch, tmp_path, split, offset_mv):
+    found = run_search(monkeypatch, tmp_path, threshold(split))
+    assert bench.search_failure(found) is None
+    assert found["offset_mv"] == pytest.approx(offset_mv)
+    assert found["search_probes"] <= bench.PROBE_LIMIT
+
+
+@pytest.mark.parametrize("split", [0.15, -0.15])
+def test_search_fails_beyond_its_range(monkeypatch, tmp_path, split):
+    found = run_search(monkeypatch, tmp_path, threshold(split))
+    assert found["search_outside"] == 1
+    assert "beyond" in bench.search_failure(found)
+
+
+def test_search_fails_on_a_step_that_does_not_decide(monkeypatch, tmp_path):
+    band = "(v(xcolumn.dl0) - v(xcolumn.dlb0) > 0.02) ? 1.2 : ((v(xcolumn.dl0) - v(xcolumn.dlb0) > 0.005) ? 0.6 : 0)"
+    found = run_search(monkeypatch, tmp_path, band)
+    assert found["search_undecided"] == 1
+    assert "third" in bench.search_failure(found)
+
+
+def test_search_failure_reads_a_bracket_left_open():
+    found = {"search_undecided": 0, "search_outside": 0, "search_width": 2,
+             "search_bracketed": 1, "search_probes": 16}
+    assert "without bracketing" in bench.search_failure(found)
+    found.update(search_width=1, search_bracketed=0)
+    assert "without bracketing" in bench.search_failure(found)
+    found.update(search_bracketed=1)
+    assert bench.search_failure(found) is None
+
+
+def test_search_without_a_lead_state_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    with pytest.raises(SystemExit):
+        bench.search_deck({}, 0.6, 1.0, 0.5, 1.2)
+    partial = {node: value for node, value in LEAD.items() if node != "xcolumn.xsense0.sb"}
+    with pytest.raises(SystemExit):
+        bench.search_deck(partial, 0.6, 1.0, 0.5, 1.2)
