@@ -45,7 +45,9 @@ GRID = 2 ** STEPS
 START_LOW = 3 * GRID // 8
 START_HIGH = 5 * GRID // 8
 
-# a step that leaves Q further than a third of the supply from both rails fails the search
+# A probe that leaves Q further than a third of the supply from both rails lies on the
+# offset within a fraction of the grid, and is taken at mid-supply as the bisection took
+# it. A second such probe means a latch that does not decide, and fails the search.
 DECIDED = 1 / 3
 
 # at most six halvings of the middle quarter, its end, seven halvings of the widened
@@ -321,8 +323,11 @@ def search_deck(lead, mid, sample_at_ns, lead_at_ns, vdd):
               "    set probes = \"$&count\"",
               "    if q_forced > $low_rail",
               "      if q_forced < $high_rail",
-              "        set undecided = 1",
-              "        set finished = 1",
+              "        let stalled = $undecided + 1",
+              "        set undecided = \"$&stalled\"",
+              "        if $undecided > 1",
+              "          set finished = 1",
+              "        end",
               "      end",
               "    end",
 
@@ -384,8 +389,8 @@ SEARCH_FIGURES = ("offset_mv", "search_probes", "search_width", "search_brackete
 
 def search_failure(found):
     """Why the search's figures give no offset, or None when they do."""
-    if found["search_undecided"]:
-        return "met a step that left Q between a third and two thirds of the supply"
+    if found["search_undecided"] > 1:
+        return "met two steps that left Q between a third and two thirds of the supply"
     if found["search_outside"]:
         return f"found the offset beyond +-{1e3 * RANGE:g} mV"
     if found["search_width"] != 1 or not found["search_bracketed"]:
@@ -435,6 +440,7 @@ def main():
                  "vpwr_at_sae_mv", "standby_supply_mv"):
         print(f"{name} = {found[name]:.2f}")
     print(f"search_probes = {found['search_probes']:g}")
+    print(f"search_undecided = {found['search_undecided']:g}")
     total_cpu = standby.child_cpu_seconds()
     print(f"cpu_standby_s = {standby_cpu:.1f}")
     print(f"cpu_read_s = {read_cpu:.1f}")

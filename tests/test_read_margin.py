@@ -171,15 +171,27 @@ def test_search_fails_beyond_its_range(monkeypatch, tmp_path, split):
     assert "beyond" in bench.search_failure(found)
 
 
-def test_search_fails_on_a_step_that_does_not_decide(monkeypatch, tmp_path):
-    band = "(v(xcolumn.dl0) - v(xcolumn.dlb0) > 0.02) ? 1.2 : ((v(xcolumn.dl0) - v(xcolumn.dlb0) > 0.005) ? 0.6 : 0)"
-    found = run_search(monkeypatch, tmp_path, band)
+def band(low, high):
+    split = "(v(xcolumn.dl0) - v(xcolumn.dlb0))"
+    return f"({split} > {high}) ? 1.2 : (({split} > {low}) ? 0.6 : 0)"
+
+
+def test_search_takes_one_probe_at_mid_supply_as_a_zero(monkeypatch, tmp_path):
+    # only grid point 144 (12.5 mV) falls in the band
+    found = run_search(monkeypatch, tmp_path, band(0.0123, 0.0127))
     assert found["search_undecided"] == 1
+    assert bench.search_failure(found) is None
+    assert found["offset_mv"] == pytest.approx(12.890625)
+
+
+def test_search_fails_on_two_steps_that_do_not_decide(monkeypatch, tmp_path):
+    found = run_search(monkeypatch, tmp_path, band(0.005, 0.02))
+    assert found["search_undecided"] == 2
     assert "third" in bench.search_failure(found)
 
 
 def test_search_failure_reads_a_bracket_left_open():
-    found = {"search_undecided": 0, "search_outside": 0, "search_width": 2,
+    found = {"search_undecided": 1, "search_outside": 0, "search_width": 2,
              "search_bracketed": 1, "search_probes": 16}
     assert "without bracketing" in bench.search_failure(found)
     found.update(search_width=1, search_bracketed=0)

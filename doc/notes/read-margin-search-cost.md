@@ -31,7 +31,7 @@ The search took three quarters of the sample. Every step simulated the whole acc
 
 The read stops once when SPB in the timing block falls below 0.9 VDD, three gates ahead of SAE, writes every node voltage with `wrnodev`, and resumes. Its figures do not change (the split of ss sample 1 is 191.35 mV with and without the stop). The search deck holds the same devices in the same order, with the clock held high, the read's own address, and DL0 and DLB0 forced through 1 ohm. Every node that the read wrote starts from its value by `.ic`, except DL0, DLB0 and the sense amplifier's S, SB, T, SI and SBI, which the operating point of each step settles on the forced levels. A step then simulates only from the saved time to 0.1 ns past the sampling of Q (1.42 ns at ss sample 1 against 7.04 ns), at the same 25 ps limit, reltol 1e-3 and KLU as before. The row is already open when a step starts, so the search can keep the read's address. The 'timestep too small' on VPWR that had stopped two sf searches when row 0 opened under the forced data lines (see the note on the read margin time step) came while the wordline rose, which no step now simulates.
 
-The probes sit on the grid of the old bisection, +-100 mV in 256 intervals of 0.78 mV. The offset is the middle of the interval whose low end reads 0 and whose high end reads 1, which is the interval that the bisection finds whenever the decision changes only once along the grid. The search starts on the middle quarter of the grid (+-25 mV, six halvings). When the bracket closes on an end that no probe has read, that end is probed. If it reads against the bracket, the bracket widens to the end of the grid, and an end of the grid that reads against it fails the bench, so an offset beyond +-100 mV gives no figure (the bisection printed +-99.6 mV there). A probe that leaves Q more than a third of the supply from both rails at the sampling time also fails the bench. The bench's tests run the search's control block in ngspice on a comparator with a known threshold.
+The probes sit on the grid of the old bisection, +-100 mV in 256 intervals of 0.78 mV. The offset is the middle of the interval whose low end reads 0 and whose high end reads 1, which is the interval that the bisection finds whenever the decision changes only once along the grid. The search starts on the middle quarter of the grid (+-25 mV, six halvings). When the bracket closes on an end that no probe has read, that end is probed. If it reads against the bracket, the bracket widens to the end of the grid, and an end of the grid that reads against it fails the bench, so an offset beyond +-100 mV gives no figure (the bisection printed +-99.6 mV there). A probe that leaves Q more than a third of the supply from both rails at the sampling time lies on the offset within a small fraction of the grid. It is taken as a 0 or a 1 by mid-supply, as the bisection took every step, and counted, and a second such probe fails the bench. This happened once in the samples run, at ss sample 20, whose probe at -13.28 mV left Q at 0.44 V. The search gave -12.89 mV there, and the old search of the same sample, run by hand on the same relaxed point, read 0.93 V at that split and gave -13.67 mV. The bench's tests run the search's control block in ngspice on a comparator with a known threshold.
 
 A first estimate from the latch's early differential was tried by hand and dropped. At ss sample 1 the first stage's S - SB was still positive 0.5 ns after SAE at splits of 15.0 and 15.6 mV, which read 0, because the output stage takes the decision. A straight line through S - SB at 0 and 20 mV, taken 0.1 to 0.2 ns after SAE, put the offset 2.5 to 7 mV below the one that the steps found, three to nine intervals of the grid.
 
@@ -80,3 +80,5 @@ Before and after were compared on the same samples: before by `signoff sim signo
 Over the 35 samples the bench cost 2,154 s of CPU against 4,475 s, 0.48 of before. The search fell from about 91 s a sample (the sample less the settle, relax and read of the same sample after) to 25 s, and the settle and relax (13.6 s) and the read (22.9 s) now take 60 % of a sample, so a sample stays above a third of its old cost. 33 of the 35 searches took six probes. The two offsets beyond 25 mV (ss and sf sample 8, -27.73 mV) took 14, because the widened bracket is halved from the end of the grid.
 
 29 of the 35 offsets are the same. The other six (ss 6, 7 and 8, ff 1, sf 1 and 7) moved up by one interval of the grid, 0.78 mV, the resolution of the search. The read's split is the same in 29 samples and moved by 0.03 to 0.47 mV in six (ss 3, 4, 6, 7 and 8, sf 7), because the read now stops and resumes once more and ngspice restarts its time step there. Every margin is within 0.84 mV of before. Taking the state from the saved vectors of a read that does not stop would keep the split exactly, and was not tried.
+
+All 30 samples at ss were also run with the new search, by hand as above, and every one gave a figure. Their margin has a mean of 227.84 mV and a sigma of 37.83 mV, so mean - 4 sigma is 76.5 mV, against 76.7 mV and a sigma of 37.82 mV in the CI run of dc0d715. The offset has a mean of 0.65 mV and a sigma of 11.62 mV there, from -27.73 to 28.52 mV, and a sample cost 70.7 s of CPU on average, 27.1 s of it in the search.
