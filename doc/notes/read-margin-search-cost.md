@@ -82,3 +82,7 @@ Over the 35 samples the bench cost 2,154 s of CPU against 4,475 s, 0.48 of befor
 29 of the 35 offsets are the same. The other six (ss 6, 7 and 8, ff 1, sf 1 and 7) moved up by one interval of the grid, 0.78 mV, the resolution of the search. The read's split is the same in 29 samples and moved by 0.03 to 0.47 mV in six (ss 3, 4, 6, 7 and 8, sf 7), because the read now stops and resumes once more and ngspice restarts its time step there. Every margin is within 0.84 mV of before. Taking the state from the saved vectors of a read that does not stop would keep the split exactly, and was not tried.
 
 All 30 samples at ss were also run with the new search, by hand as above, and every one gave a figure. Their margin has a mean of 227.84 mV and a sigma of 37.83 mV, so mean - 4 sigma is 76.5 mV, against 76.7 mV and a sigma of 37.82 mV in the CI run of dc0d715. The offset has a mean of 0.65 mV and a sigma of 11.62 mV there, from -27.73 to 28.52 mV, and a sample cost 70.7 s of CPU on average, 27.1 s of it in the search.
+
+At sf, `signoff sim signoff/tisane.toml read_margin --corner sf --samples 30 -j 1` at 86783f0 (4dc9ce7 from sample 7 on, which differs only when a probe is left at mid-supply, and none was) gave a figure for every sample, the same figures as the hand runs of samples 1 to 10, a mean of 208.45 mV and a sigma of 26.75 mV, so mean - 4 sigma is 101.5 mV, against 208.64 mV and 101.6 mV in the CI run of dc0d715. A sample cost 56.4 s there, 23.5 s of it in the search.
+
+At tt the 30 samples run by hand with the new search (samples 1 to 5 at 86783f0, 6 to 30 at 4dc9ce7) all gave a figure, with a mean of 272.17 mV and a sigma of 33.20 mV, so mean - 4 sigma is 139.4 mV, as in the CI run of dc0d715. A sample cost 63.0 s there, 27.1 s of it in the search. The 30 samples of ff and fs were not run with the new search.
