@@ -147,7 +147,7 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 | leakage | command, benches/leakage.py | array current I(VDDA) + I(VDDB) + I(VDDW) warm and with every row's clamps shorted, periphery and total, from a transient that starts at the operating point |
 | hold_snm, read_snm | decks with tisane.snm_post | one extracted row with its VPWR and VGND held at their operating-point values by bench sources; butterfly of cell 1 by forcing its Q and QB by their extracted names, each swept from the top rail down, in standby (hold) or with the row open and the bitlines precharged, so the foot switch carries all 16 read currents (read) |
 | access | command, benches/access.py | one read of a standby row whose Q latches start inverted; access time, VPWR and VGND at WL rise and at SAE, and the data-line split at SAE |
-| read_margin | command, benches/read_margin.py | one column with mismatch in every device: the extracted row with its cell reading on its read VGND, the other rows' cells and bitline wire on the column, the decoder, column mux, sense amplifier and timing block; prints the data-line split at SAE less the sense amplifier's offset in the same sample, found by bisection on forced data lines in a deck of its own with a 25 ps step at reltol 1e-3 (the read runs at 1e-4) |
+| read_margin | command, benches/read_margin.py | one column with mismatch in every device: the extracted row with its cell reading on its read VGND, the other rows' cells and bitline wire on the column, the decoder, column mux, sense amplifier and timing block; prints the data-line split at SAE less the sense amplifier's offset in the same sample. The offset is found by bisection on forced data lines in a deck of its own, on the grid of 0.78 mV steps over plus and minus 100 mV, starting on its middle quarter. Each probe starts from the read's own node voltages, saved three gates ahead of SAE, and runs only to the sampling of Q, with a 25 ps step at reltol 1e-3 (the read runs at 1e-4) |
 | power | deck (typed out by scripts/gen_power.py) | a write of one row and a read of the other in turn, with 1111 in one row and 0000 in the other so that Q toggles on every read, then the VDD power, the drivers' power on the input pins over 10 cycles and the reads in error |
 | senseamp_offset | deck | offset of the sense amplifier by bisection on the DL/DLB split |
 | row_leakage | deck, in signoff/tisane_row.toml | standby current of the extracted row alone with its clamps and with them shorted |
