@@ -95,3 +95,42 @@ The same cut decks with the chosen windows, per cycle (2 function cycles, 1 rete
 | retention, ff | 815 it | 29 it | 174 it | 84 it | 1,102 it, 304 points | 1,290 it |
 
 The cut is 9 to 13 % at ss and 15 to 24 % at ff, far from half. At ss the pulse fills the whole window, and the free stretch after it costs six iterations a point, so narrowing the window further only moves the iterations out of it.
+
+## Validation
+
+The windows were validated with `signoff sim signoff/tisane.toml BENCH` at commit 7fe8b40 (the generators as committed, with the 45-cycle function plan), extracted row, up to four of these runs at a time with other simulations on the machine. The machine carried a load of about 12 on its 8 cores throughout, so the CPU a cycle is well above the CI run of dc0d715 and compares only within this table. Iterations a cycle are the transient's own over the bench's 50 MHz cycles (16.25 for retention). Before, in this session and on the same load, retention at ss, 1.08 V, pattern 0 took 1,560 iterations and 66.8 s a cycle, and access at ss took 2,195 iterations and 135 s a cycle (its read spans 0.95 of a cycle).
+
+| bench | corner | supply, pattern | end reached | bit errors | other figures | CPU a cycle | iterations a cycle |
+|---|---|---|---|---|---|---|---|
+| retention | ff | 1.08 V, pattern 0 | yes | 0 | cell supply in standby 0.5537 V | 44.7 s | 1,152 |
+| retention | ff | 1.32 V, pattern 0 | yes | 0 | cell supply in standby 0.7627 V | 41.1 s | 1,112 |
+| retention | ff | 1.08 V, pattern 1 | yes | 0 | cell supply in standby 0.5537 V | 42.6 s | 1,152 |
+| retention | ff | 1.32 V, pattern 1 | yes | 0 | cell supply in standby 0.7627 V | 40.7 s | 1,110 |
+| retention | fs | 1.08 V, pattern 0 | yes | 0 | cell supply in standby 0.4285 V | 51.2 s | 1,253 |
+| retention | fs | 1.32 V, pattern 0 | yes | 0 | cell supply in standby 0.6319 V | 45.3 s | 1,153 |
+| retention | fs | 1.08 V, pattern 1 | stopped by hand at 22:50, unfinished | | | | |
+| retention | fs | 1.32 V, pattern 1 | stopped by hand at 22:50, unfinished | | | | |
+| retention | sf | 1.08 V, pattern 0 | yes | 0 | cell supply in standby 0.5211 V | 47.2 s | 1,230 |
+| retention | sf | 1.32 V, pattern 0 | yes | 0 | cell supply in standby 0.7347 V | 43.4 s | 1,128 |
+| retention | sf | 1.08 V, pattern 1 | yes | 0 | cell supply in standby 0.5211 V | 46.5 s | 1,230 |
+| retention | sf | 1.32 V, pattern 1 | yes | 0 | cell supply in standby 0.7347 V | 45.4 s | 1,129 |
+| retention | ss | 1.08 V, pattern 0 | yes | 0 | cell supply in standby 0.3723 V | 49.3 s | 1,457 |
+| retention | ss | 1.32 V, pattern 0 | yes | 0 | cell supply in standby 0.5275 V | 43.3 s | 1,257 |
+| retention | ss | 1.08 V, pattern 1 | yes | 0 | cell supply in standby 0.3723 V | 53.2 s | 1,462 |
+| retention | ss | 1.32 V, pattern 1 | yes | 0 | cell supply in standby 0.5275 V | 48.6 s | 1,241 |
+| retention | tt | 1.08 V, pattern 0 | yes | 0 | cell supply in standby 0.6568 V | 47.7 s | 1,288 |
+| retention | tt | 1.32 V, pattern 0 | yes | 0 | cell supply in standby 0.8420 V | 44.5 s | 1,151 |
+| retention | tt | 1.2 V, standby 0.95 V, pattern 0 | stopped by hand at 22:50, unfinished | | | | |
+| retention | tt | 1.08 V, pattern 1 | yes | 0 | cell supply in standby 0.6568 V | 46.9 s | 1,283 |
+| retention | tt | 1.32 V, pattern 1 | yes | 0 | cell supply in standby 0.8420 V | 39.8 s | 1,154 |
+| access | tt | 1.08 V | yes | | 3.9487 ns; rails at WL -2.63, 4.47 mV; at SAE 2.10, 200.6 mV; split 171.9 mV | 99.6 s | 2,095 |
+| access | ss | 1.08 V | yes | | 5.2324 ns; rails at WL -2.63, 3.79 mV; at SAE 1.84, 166.1 mV; split 162.4 mV | 121.7 s | 2,378 |
+| access | ff | 1.08 V | yes | | 3.0923 ns; rails at WL -0.64, 6.04 mV; at SAE 8.41, 236.8 mV; split 184.7 mV | 90.7 s | 1,823 |
+| access | sf | 1.08 V | yes | | 3.8248 ns; rails at WL -2.31, 5.29 mV; at SAE 1.63, 214.8 mV; split 153.9 mV | 82.5 s | 1,757 |
+| access | fs | 1.08 V | yes | | 4.1571 ns; rails at WL 0.58, 4.97 mV; at SAE 8.26, 210.9 mV; split 199.9 mV | 85.4 s | 1,796 |
+| retention | tt | 1.2 V, standby 0.95 V, pattern 1 | not started | | | | |
+| power | tt | 1.2 V | yes | 0 read errors | 95.03 uW active, 4.27 uW into the pins | 91.3 s | 1,917 |
+| function, 45 cycles | ss | 1.08 V | yes | 0 bit, 0 cell, 0 reset | no row left selected | 56.5 s | 1,419 |
+| function, 45 cycles | ff | 1.32 V | stopped by hand at 219.8 ns (cycle 10), no error before | | | | |
+
+Every run that reached its end gave the figures of the CI run of dc0d715: access times of 3.95, 5.23, 3.09, 3.82 and 4.16 ns at tt, ss, ff, sf and fs, and at ss every printed digit of the access run before the change, 95.0 uW at tt and no bit error. No transient stopped. Against that CI run the iterations a cycle fell from 1,642 to 1,419 in the function run at ss (the plan is now 45 cycles, not 105) and from 2,093 to 1,917 in power, and retention at ss, 1.08 V fell from 1,560 to 1,457 to 1,462. Access rose by 8 % at ss (2,195 to 2,378), because its read ends at 19 ns and the free steps after 5.6 ns run at its reltol of 1e-4 through the wordline's fall and the precharge.
