@@ -28,6 +28,11 @@ CONTROL_STOP = EDGES[1] + 19.0
 READ_STOP = access.edge_time(0) + 19.0
 COLUMN_STOP = column.CLOCK_EDGE + 19.0
 
+# The sense deck addresses this row, which has no instance, so that no row opens under
+# the forced data lines: opening row 0 there stopped two sf runs with 'timestep too
+# small' on VPWR even at reltol 1e-4.
+SENSE_ROW = 1
+
 # data-line split taken this long after WL rise, twice, for its rate and its lag
 SPLIT_TIMES = (0.3, 0.8)
 
@@ -177,7 +182,7 @@ def sense_deck(relaxed, vdd):
     """The read margin's search circuit: no row opens, DL0 and DLB0 are forced, and the
     sense amplifier's SAE-to-Q time is taken at each split."""
     lines = ["* model: sense amplifier at forced splits"]
-    lines += standby.header() + column.circuit(search=True) + standby.nodesets(relaxed, column.SOURCE_NODES)
+    lines += standby.header() + column.circuit(search=True, address_row=SENSE_ROW) + standby.nodesets(relaxed, column.SOURCE_NODES)
     lines += [column.SEARCH_OPTIONS, ".control", "set num_threads=1", column.SEARCH_TOLERANCE]
     for index, split in enumerate(SPLITS):
         lines += ["destroy all",
@@ -246,7 +251,7 @@ def main():
 
     # the column's standby point, as the read margin bench finds it
     ties = [("vpwr", "vdd"), ("vgnd", "0")]
-    quiet = column.circuit(clock=False)
+    quiet = column.circuit(clock="low")
     settled = standby.settle("settle", quiet, ties, column.start_levels(vdd))
     relaxed = standby.relax("relax", quiet, ties, settled, column.SOURCE_NODES)
     row = standby.measure("row", row_deck(relaxed),

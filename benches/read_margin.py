@@ -105,9 +105,10 @@ def address_bits(row=ROW):
     return [(address >> bit) & 1 for bit in range(ADDRESS_BITS)]
 
 
-def circuit(clock="edge", search=False):
+def circuit(clock="edge", search=False, address_row=ROW):
     """The column between its bench buffers, with the clock rising at CLOCK_EDGE, held
-    "low" or held "high". With search set, DL0 and DLB0 are forced."""
+    "low" or held "high", and the address on address_row. With search set, DL0 and DLB0
+    are forced."""
     lines = [".include $ROOT/build/cells/bitcell.spice",
              ".include $ROOT/spice/decoder.spice",
              ".include $ROOT/spice/column.spice",
@@ -153,7 +154,7 @@ def circuit(clock="edge", search=False):
               "XBCLK clk in_clk vbench 0 sg13g2_buf_1",
               "XBCEQ ceq in_ceq vbench 0 sg13g2_buf_1",
               "XBWEQ weq in_weq vbench 0 sg13g2_buf_1"]
-    for bit, level in enumerate(address_bits()):
+    for bit, level in enumerate(address_bits(address_row)):
         lines.append(f"VA{bit} in_a{bit} 0 {'{vdd}' if level else '0'}")
         lines.append(f"XBA{bit} a{bit} in_a{bit} vbench 0 sg13g2_buf_1")
     for bit in range(DATA_BITS):

@@ -1,0 +1,32 @@
+# CPU of a CI run
+
+The CI run of dc0d715 took 6,164 s on the machine that submitted it, and a run of .ci/run on a clean clone of 403715d took 8,685 s on another 8-core machine, where the benches held a core for about 1,060 minutes: function 400, read_margin 295, retention 266 and the rest about 100. Nearly all of it was spent in the macro transients and in the read margin's offset search. A macro transient costs a fixed number of Newton iterations a cycle, most of them inside the 25 ps step windows (see the note on the macro cycle's iterations), and one iteration of the whole macro evaluates every one of its 3,100 PSP devices, because ngspice bypasses no OSDI device. The CPU of a run therefore follows the cycles it simulates and the iterations of each cycle.
+
+## Changes
+
+| change | before | after | measured by |
+|---|---|---|---|
+| function plan | 105 cycles, the checkerboard written into all 64 words first | 45 cycles: every cell started at the checkerboard, writes into every row and column select and into the words of the four corner cells, the reset during a write, the reads and the parked clock as before; every cell compared at the end | `signoff sim signoff/tisane.toml function --corner ss` at b5dacd0, old windows: 0 bit, cell and reset errors, 0 rows selected, 1,627 iterations a cycle |
+| step windows | 25 ps from 0.3 to 7.5 ns after each opening edge (function to 11.5 ns) and around the clock's fall | 0.3 to 5.6 ns and 0.2 ns before to 1.0 ns after the fall, in every macro bench | the note on the macro cycle's iterations: 6 to 14 % fewer iterations a cycle at ss, up to 24 % at ff |
+| retention reads | one read of every row, 16.25 cycles a run | one read of every other row, 8.25 cycles a run; the even rows with the checkerboard, the odd rows with its inverse, so the two runs of a corner and supply still read every row | ss, 1.08 V, pattern 0 at f4261c3, old windows: 0 bit errors, settled cell supply 372.3 mV, 12,770 iterations against 25,359 for the 16 reads |
+| read margin search | eight reads of the whole access a sample | probes from the read's own state ahead of SAE, on the same grid | the note on the read margin search's cost: 0.48 of the CPU of a sample, every offset within one step of the grid |
+
+The function plan keeps every write that reaches a new row or column select, and every cell that no write touches is still compared at the end with the checkerboard that it started with. The write of all 64 words stays as `make function-full`, which types out benches/function_full.sp with `scripts/gen_function.py --full` and runs it at every corner.
+
+The retention bench compares every cell of the array with the pattern at the end of each run, as before. What it gave up is the read of each row in both patterns: at each corner and supply a row is now read with one pattern, and its cells are checked with both. The bench's rows keep every corner, supply and pattern.
+
+## Runs of the new benches
+
+Run with `signoff sim` on this machine at ed2a788 (function) and b1ab1cb (retention), with 9 to 12 simulations on the 8 cores, so that one iteration took about 40 ms of CPU against 20 ms in the CI run of dc0d715. The iterations compare between machines and the CPU seconds do not.
+
+| bench | corner | result | iterations a cycle | CPU a cycle |
+|---|---|---|---|---|
+| function | tt | 0 bit, cell and reset errors, 0 rows selected | 1,155 | 49.0 s |
+| function | sf | the same | 1,185 | 51.0 s |
+| function | fs | the same | 1,216 | 53.3 s |
+| function | ss (at 7fe8b40) | the same | 1,419 | 56.5 s |
+| retention | tt, 1.08 and 1.32 V, both patterns | 0 bit errors in 4 runs | 1,139 to 1,240 | 47.1 to 51.3 s |
+| retention | ss, 1.08 and 1.32 V, both patterns | 0 bit errors in 4 runs | 1,230 to 1,479 | 53.7 to 68.6 s |
+| retention | ff, 1.08 V, pattern 0 | 0 bit errors | 1,137 | 52.8 s |
+
+The function run at ff and the other 13 retention runs were stopped when the CI run started, the function run at ff after 26 of its 45 cycles with no error. The windows themselves were run in all 22 retention runs but 4 on the earlier 16-read plan (see the note on the macro cycle's iterations).
