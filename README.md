@@ -19,7 +19,7 @@ The [datasheet](doc/datasheet.md) describes the macro for a chip integrator: its
 
 ## Results
 
-The figures below come from the CI run of dc0d715 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, 8 cores), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. The row is the extracted layout (capacitance only) in all 16 places of the array; the periphery, the input registers and the bench's kit cells are schematics with junction areas on every device. signoff's table says "met on the schematic" for the macro's rows, because the periphery is schematic; its report (build/signoff/tisane/report.json) names the cells that are. Each figure is in that report or printed by its bench in the run's folders under build/signoff/tisane/spec. Every row of the specification and every project row was met in that run (spec: 24 of 24 items, goals: 3 of 3), and all four planted faults of the macro's configuration were caught (slow_delay_stage raised the model's access time to 8.10 ns at ss and 8.44 ns at fs, past the 8 ns of model_access_time). Both configurations ended SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+The figures below come from the CI run of 2498ce9 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, 8 cores), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. The row is the extracted layout (capacitance only) in all 16 places of the array; the periphery, the input registers and the bench's kit cells are schematics with junction areas on every device. signoff's table says "met on the schematic" for the macro's rows, because the periphery is schematic; its report (build/signoff/tisane/report.json) names the cells that are. Each figure is in that report or printed by its bench in the run's folders under build/signoff/tisane/spec. In that run every row of the specification and every project row was met except model_access and model_access_time, whose bench stopped at every corner before it simulated anything (doc/notes/model-bench-column-argument.md), so the macro's configuration ended SIGNOFF FAIL, with its faults check failing on slow_delay_stage for the same reason (spec: 22 of 24 items, goals: 3 of 3, faults: 3 of 4). tisane_row ended SIGNOFF PASS. The model bench was mended in 0e1e00a, and its two rows below come from `signoff sim signoff/tisane.toml model` at that commit, which gave the same figures as the CI run of dc0d715 at every corner. No whole CI run has covered 0e1e00a. Only SIGNOFF PASS is signed off.
 
 | row | limit | result | run |
 |---|---|---|---|
@@ -38,17 +38,17 @@ The figures below come from the CI run of dc0d715 on 2026-12-26 (`.ci/run` on a 
 | access, clock to Q from a standby row, 1.08 V | 8 ns | 5.23 ns ss, 3.95 tt, 4.16 fs, 3.82 sf, 3.09 ff | CI, extracted row |
 | active power, 50 MHz, tt, 1.2 V | 120 uW | 95.0 uW with 0 read errors; the bench drivers spend 4.27 uW more on the input pins | CI, extracted row |
 | senseamp_offset_sigma (project row), 30 samples | 25 mV | 11.89 tt, 10.55 ss, 9.96 ff, 11.29 sf, 10.88 fs | CI, schematic |
-| read_margin (project rows), split at SAE less the offset, 30 samples | mean - 4 sigma above 0 | 57.3 mV over all corners (lowest mean 208.6 mV at sf, highest sigma 37.8 mV at ss); by corner 139.4 mV tt, 76.7 ss, 204.4 ff, 101.6 sf, 135.3 fs | CI, extracted row |
+| read_margin (project rows), split at SAE less the offset, 30 samples | mean - 4 sigma above 0 | 57.1 mV over all corners (lowest mean 208.5 mV at sf, highest sigma 37.8 mV at ss); by corner 139.4 mV tt, 76.5 ss, 204.5 ff, 101.5 sf, 135.4 fs | CI, extracted row |
 | row_leakage (row configuration), the row alone with its clamps shorted over warm | 3 or more | 6.46 tt, 19.21 ss, 6.49 ff, with every cell held | CI, extracted row |
 | row DRC (kit deck), LVS | 0 errors, match | 0 errors, match; 414.64 um2 | CI, layout |
-| model_access, the model's access time of a standby row against the transistors', 1.08 V | 15 % | 1.02 tt, 1.82 ss, 0.21 ff, 0.14 sf, 0.31 fs | CI, model against the extracted row |
-| model_access_time (project row), the model's access time of a standby row, 1.08 V | 8 ns | 3.91 tt, 5.14 ss, 3.10 ff, 3.82 sf, 4.14 fs | CI, model |
+| model_access, the model's access time of a standby row against the transistors', 1.08 V | 15 % | 1.02 tt, 1.82 ss, 0.21 ff, 0.14 sf, 0.31 fs | `signoff sim` at 0e1e00a, model against the extracted row |
+| model_access_time (project row), the model's access time of a standby row, 1.08 V | 8 ns | 3.91 tt, 5.14 ss, 3.10 ff, 3.82 sf, 4.14 fs | `signoff sim` at 0e1e00a, model |
 | logic_bench, failures of the self-checking bench | 0 | 0 in 4,384 checks | CI, RTL and model |
 | logic_reset, output bits unknown after reset | 0 | 0 of 72 on the RTL and 0 of 72 on the synthesised netlist | CI, RTL and netlist |
 | flow_violations after the kit's OpenROAD flow | 0 | 0 | CI, routed sram_ctrl |
 | flow_setup_slack and flow_hold_slack, slow and fast corners, 5% derate | 0 ns or more | setup 0.127 ns (slow), hold 0.122 ns (fast) | CI, routed sram_ctrl |
 
-The sense amplifier's offset and the read margin differ from the CI run of fc5106d (12.30 mV of offset sigma at tt then, and a read margin goal of 73.0 mV). The redrawn periphery has the same devices as then, listed in another order, and that is the only change to the circuits of those two benches since that run. The read margin search has since stopped reloading its deck (doc/notes/read-margin-search-cost.md), and 4 of its 150 samples moved by one or more steps of the bisection against the CI run of afdd76e (tt sample 27 by 5.5 mV).
+The read margin differs from the CI run of dc0d715 (a goal of 57.3 mV then) because its offset search changed: every probe now starts from the read's own state ahead of SAE, on the same grid of 0.78 mV steps. On 35 samples compared one by one, every offset was within one step of the old search's (doc/notes/read-margin-search-cost.md).
 
 The settled cell supply (VPWR - VGND of the worst row, at the standby operating point, from standby_op in the same run) is 657 mV at tt, 372 mV at ss, 554 mV at ff, 521 mV at sf and 428 mV at fs at 1.08 V. The access bench at 1.08 V (same run) puts VPWR within 2.7 mV and VGND within 6.1 mV of their supplies at wordline rise at every corner (within 0.6 and 5.0 mV at fs), VGND 166 to 237 mV above VSS at SAE, and a data-line split at SAE of 162.4 mV at ss, 171.9 tt, 184.7 ff, 153.8 sf and 200.0 fs.
 
@@ -170,15 +170,32 @@ Five planted faults in tests/faults/ are [[fault]] entries of the two configurat
 | head_switch_gate | the head switch gated by SEL instead of SELB, in the schematic and the drawn row | leakage |
 | row_bitline_via | the bitcell's bitline via drawn once, so BLB of every cell stays on Metal1 | LVS of the row's configuration |
 | reset_leaves_ceq | the synchronous clear of sram_ctrl leaves CEQ out | logic_bench |
-| slow_delay_stage | the lower NMOS of timing's delay stage drawn 1.3 um long | model_access_time, missed at ss (8.10 ns) and fs (8.44 ns) in the CI run of dc0d715 |
+| slow_delay_stage | the lower NMOS of timing's delay stage drawn 1.3 um long | model_access_time, missed at ss (8.10 ns) and fs (8.44 ns) in the CI run of dc0d715; not caught in the CI run of 2498ce9, where the model bench gave no value with or without the fault |
 
 The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files, and it refuses a pair of curves with no rising crossing.
 
 ## CPU time
 
-A 50 MHz cycle of the whole macro (about 3,100 transistors with the bench's buffers and loads, the row extracted) cost 32.3 to 37.4 s of CPU and 1,433 to 1,642 Newton iterations in the function runs (ss the most), 28.1 to 36.5 s in the retention runs, and 47.4 s and 2,093 iterations in the power run at reltol 1e-4, as printed by cpu_s_per_cycle and iterations_per_cycle in the CI run of dc0d715, where up to eight simulations shared the 8 cores. The architecture's budget of 12 s a cycle is not met. Every macro bench now holds the step over the same two windows, narrower than in that run. On the first cycles of the function and retention decks, run by hand, they took 9 to 13 % of the Newton iterations of a cycle away at ss and 15 to 24 % at ff (see the note on the macro cycle's iterations). A held step takes 3.3 to 4 iterations while the pulse is under way, and no tolerance tried lowered that by more than a few percent. The model bench took 160 to 194 s of CPU at each corner in that run, 81 to 101 s of it in its block simulations and the rest in its own transistor read. The 150 read margin samples took 9,663 s of CPU together, against 14,399 s in the CI run of afdd76e, before the offset search stopped reloading its deck (doc/notes/read-margin-search-cost.md).
+CI took 4,797 s (80 minutes) of wall time and 614 minutes of CPU (user and system, `ci cpu time` in its log) on 8 cores in the CI run of 2498ce9 on 2026-12-26. The model bench stopped at once in that run, with and without its planted fault. Run whole, at 0e1e00a with `signoff sim`, it took 242 to 285 s of CPU a corner, so a run in which it passes needs about 40 more core-minutes, half of them in the faults check, and a few more minutes of wall time. The plan's aims of 60 minutes and 400 core-minutes are not met, and the specification's 30 minutes is not either.
 
-CI took 6,164 s (103 minutes) of wall time on 8 cores in the CI run of dc0d715 on 2026-12-26 (`ci wall time` in its log), within the 120 minutes allowed, and over both the specification's aim of 30 minutes and the 60 minutes that the plan aimed at. The transistor rows took 5,588 s of it and the planted faults 560 s. The function run at ss (about 65 minutes) is the longest single run. The CI run of 40b73ee went past the 120 minutes in its planted-fault runs, and the run of afdd76e had taken 6,660 s.
+| bench | runs | core-minutes | longest run | cpu_s_per_cycle |
+|---|---|---|---|---|
+| function | 5 | 182 | 42.3 min (ss) | 47.0 tt, 56.1 ss, 44.2 ff, 47.3 sf, 46.8 fs (1,091 to 1,419 iterations) |
+| retention | 22 | 165 | 8.7 min | 40.5 to 57.2 |
+| read_margin | 150 | 154 | 1.6 min | |
+| standby_op | 15 (10 for standby_op at both supplies, 5 for standby_cells_held) | 23 | 2.1 min | |
+| power | 1 | 18 | 18.3 min | 72.7 (1,917 iterations, reltol 1e-4) |
+| senseamp_offset | 150 | 10 | 0.1 min | |
+| leakage | 5 | 10 | 2.1 min | |
+| access | 5 | 10 | 2.1 min | 72.6 to 98.7 |
+| read_snm, hold_snm | 120 each | 8 each | 0.1 min | |
+| flow, logic, reset | 1 each | 2 | 1.5 min | |
+
+A bench's core-minutes are the time that each of its runs held a core, from the first to the last file written in its run folder. The transistor rows took 4,486 s of wall time and the planted faults 282 s. Every macro transient reached its end. One Newton iteration of the macro took about 40 ms of CPU on this machine, against about 20 ms in the CI run of dc0d715 on the machine that submitted it, so CPU seconds compare only on one machine, and iterations compare between machines.
+
+The cuts from the CI run of dc0d715 are in doc/notes/ci-cpu-budget.md. The function bench writes every row, every column select and the four corner cells through the ports in 45 cycles, with the other cells started at the checkerboard, instead of first writing all 64 words in 105 cycles. The retention bench reads every other row in each run, the even rows with the checkerboard and the odd rows with its inverse, so the two runs of a corner and supply read every row. The 25 ps step is held over narrower windows in every macro bench (doc/notes/macro-cycle-iterations.md), which took 6 to 14 % of a cycle's iterations at ss and up to 24 % at ff. The read margin's search costs about half of what it did. A held step still takes 3.3 to 4 iterations, and no tolerance tried lowered that by more than a few percent.
+
+`make function-full` runs the write of all 64 words (109 cycles) at every corner. It was started at b5dacd0, at the lowest priority beside other runs, and was stopped after about 10 of its 109 cycles at each corner, with no error up to there, because it could not finish within the session beside the CI run. No whole run of it is recorded yet.
 
 ## Open items
 
