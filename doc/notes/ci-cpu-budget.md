@@ -30,3 +30,13 @@ Run with `signoff sim` on this machine at ed2a788 (function) and b1ab1cb (retent
 | retention | ff, 1.08 V, pattern 0 | 0 bit errors | 1,137 | 52.8 s |
 
 The function run at ff and the other 13 retention runs were stopped when the CI run started, the function run at ff after 26 of its 45 cycles with no error. The windows themselves were run in all 22 retention runs but 4 on the earlier 16-read plan (see the note on the macro cycle's iterations).
+
+## The CI run
+
+The CI run of 2498ce9 on a clean clone (2026-12-26, empty HOME, 8 cores) took 4,797 s of wall time and 614 minutes of CPU, against 6,164 s for the CI run of dc0d715 on another machine and 8,685 s for a clean clone of 403715d on a third. The function runs held a core for 182 minutes in all (42.3 minutes at ss, the longest run), the retention runs 165, the read margin 154 and the rest about 95. Every macro transient reached its end with no error. One Newton iteration took about 40 ms on this machine, twice what it took in the CI run of dc0d715, so the function bench's 5 x 45 cycles of 1,091 to 1,419 iterations still cost 182 core-minutes.
+
+The model bench gave no value in that run (see the note on the model bench's column argument). Mended, it takes about 4.5 CPU minutes a corner, and as much again in its planted fault.
+
+## What is left
+
+Both aims of the plan are missed: 60 minutes of wall time and 400 core-minutes. On this machine a passing run needs about 85 minutes and 650 core-minutes. The three largest benches are within a factor of 1.2 of each other, and each cycle of a macro transient still costs 1,100 to 1,400 iterations, most of them at 3.3 to 4 iterations a point inside the 25 ps windows. Half the cost again would need either fewer held points, which the stops in the note on free steps through a row's opening rule out as the windows stand, or a cure for the NaN iterate that makes a large step fatal (see the note on timestep too small), which was not attempted.
