@@ -170,7 +170,7 @@ Five planted faults in tests/faults/ are [[fault]] entries of the two configurat
 | head_switch_gate | the head switch gated by SEL instead of SELB, in the schematic and the drawn row | leakage |
 | row_bitline_via | the bitcell's bitline via drawn once, so BLB of every cell stays on Metal1 | LVS of the row's configuration |
 | reset_leaves_ceq | the synchronous clear of sram_ctrl leaves CEQ out | logic_bench |
-| slow_delay_stage | the lower NMOS of timing's delay stage drawn 1.3 um long | model_access_time, missed at ss (8.10 ns) and fs (8.44 ns) in the CI run of dc0d715; not caught in the CI run of 2498ce9, where the model bench gave no value with or without the fault |
+| slow_delay_stage | the lower NMOS of timing's delay stage drawn 1.3 um long | model_access_time, missed at ss (8.10 ns) and fs (8.44 ns) in the CI run of dc0d715; not caught in the CI run of 2498ce9, where the model bench gave no value with or without the fault; `signoff sim signoff/tisane.toml model --corner ss,fs` on a patched copy of 0e1e00a gave 8.10 ns at ss and 8.44 ns at fs again |
 
 The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files, and it refuses a pair of curves with no rising crossing.
 
