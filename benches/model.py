@@ -179,8 +179,8 @@ def row_deck(relaxed):
 
 
 def sense_deck(relaxed, vdd):
-    """The read margin's search circuit: no row opens, DL0 and DLB0 are forced, and the
-    sense amplifier's SAE-to-Q time is taken at each split."""
+    """The read margin's column with DL0 and DLB0 forced and the address on SENSE_ROW, so
+    no row opens; the sense amplifier's SAE-to-Q time is taken at each split."""
     lines = ["* model: sense amplifier at forced splits"]
     lines += standby.header() + column.circuit(search=True, address_row=SENSE_ROW) + standby.nodesets(relaxed, column.SOURCE_NODES)
     lines += [column.SEARCH_OPTIONS, ".control", "set num_threads=1", column.SEARCH_TOLERANCE]
