@@ -16,7 +16,7 @@ netlists: $(NETLISTS)
 # netlist carries its children's subcircuits, so any schematic remakes every netlist
 build/cells/%.spice: cells/%.sch $(wildcard cells/sym/*.sym) $(wildcard cells/*.sch)
 	@mkdir -p build/cells $(HOME)/.xschem
-	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	cd cells && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath build/cells) -N $*.spice $*.sch > $(abspath build/cells)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/cells/$*.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
