@@ -12,28 +12,25 @@ from benchgen import (CORE, OPENING, ROWS, SOLVER, edge_time, figures, held_cell
 
 ONES, ZEROS, ODD, EVEN = 0b1111, 0b0000, 0b0101, 0b1010
 
-# rows alternate in parity so that back-to-back writes carry opposite data
-WRITE_ROWS = [3, 0, 5, 2, 7, 4, 1, 6, 11, 8, 13, 10, 15, 12, 9, 14]
-COLUMN = {row: ((row + 1) // 2 + 2) % 4 for row in range(ROWS)}
+# Rows take the select of their number mod 4, so row 0 writes select 0 and row 15 select 3.
+# The first eight writes carry 0000 and 1111, the last eight 0101 and 1010, each the
+# complement of the one before. Each select takes all four words, and no two writes in a
+# row share a select.
+WRITE_ROWS = [3, 12, 5, 10, 8, 15, 2, 13, 6, 11, 0, 9, 7, 14, 1, 4]
+COLUMN = {row: row % 4 for row in range(ROWS)}
+WRITE_DATA = [ZEROS, ONES] * 4 + [ODD, EVEN] * 4
 
-# row 15 holds 0101 on select 2 (COLUMN[15]); its other far-corner words take 1010 and 0101
-CORNERS = [(word(ROWS - 1, 0), EVEN), (word(ROWS - 1, 3), ODD)]
+# the far corners that the row writes miss: row 15 on select 0, then row 0 on select 3,
+# the second one the write that the reset interrupts
+CORNER = (word(ROWS - 1, 0), ODD)
+INTERRUPTED = (word(0, 3), EVEN)
 
 # The reset lands this long (ns) after the edge of the interrupted write. The data phase
 # comes later at a lower supply, so the delay follows vdd to stay inside it at every corner.
 RESET_DELAY = "2.2 + 4 * (1.32 - vdd)"
 SELECT_CHECK = 12.0
 
-# With the window closing 7.5 ns after the edge, the run at ss twice stopped where the step
-# is held again before CLK falls, and the bench then held it from the edge to the end of the
-# fall's window. The narrower windows of the other macro benches now hold it here too.
 FUNCTION_OPENING = OPENING
-
-
-def row_data(row):
-    if row < 8:
-        return ONES if row % 2 == 0 else ZEROS
-    return ODD if row % 2 == 0 else EVEN
 
 
 def checkerboard():
@@ -81,33 +78,26 @@ def plan(full=False):
             cycles.append(write(address, data))
 
     selected = set()
-    for row in WRITE_ROWS:
+    for row, data in zip(WRITE_ROWS, WRITE_DATA):
         address = word(row, COLUMN[row])
-        cycles.append(write(address, row_data(row)))
-        memory[address] = row_data(row)
-        selected.add(address)
-
-    # the far corners of the array: row 15 on selects 0 and 3 (row 0 takes all four below)
-    for address, data in CORNERS:
         cycles.append(write(address, data))
         memory[address] = data
         selected.add(address)
 
-    # The other three words of row 0 take 0101, 1010 and 0000, so that all four hold
-    # distinct data; the interrupted write below turns the 0000 into 1111.
-    spare = dict(zip((c for c in range(4) if c != COLUMN[0]), (ODD, EVEN, ZEROS)))
-    for column, data in spare.items():
-        cycles.append(write(word(0, column), data))
-        memory[word(0, column)] = data
-        selected.add(word(0, column))
-    assert sorted(memory[word(0, c)] for c in range(4)) == sorted({ZEROS, ONES, ODD, EVEN})
+    address, data = CORNER
+    cycles.append(write(address, data))
+    memory[address] = data
+    selected.add(address)
 
-    # a write to word 3 interrupted by the reset, and a write on the reset edge that must not happen
+    # Row 0 then holds four distinct words, two of them written and two the checkerboard's.
+    # A write on the reset edge, which must not happen, would turn word 0 into word 3.
     interrupted = len(cycles)
-    target = word(0, 3)
-    cycles.append(write(target, memory[target] ^ ONES))
-    memory[target] ^= ONES
-    cycles.append(write(word(0, 1), memory[word(0, 1)] ^ ONES, rst_n=0))
+    target, data = INTERRUPTED
+    cycles.append(write(target, data))
+    memory[target] = data
+    selected.add(target)
+    cycles.append(write(word(0, 0), memory[word(0, 0)] ^ ONES, rst_n=0))
+    assert sorted(memory[word(0, c)] for c in range(4)) == sorted({ZEROS, ONES, ODD, EVEN})
     reset = {"RST_N": [(edge_time(interrupted) + 2.5, 0,
                         f"{edge_time(interrupted):g} + {RESET_DELAY}")]}
 
