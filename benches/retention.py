@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Retention bench: the written checkerboard restarted from its standby operating point,
-one word of every other row read back, then every cell compared with the pattern.
+one word of every fourth row read back, then every cell compared with the pattern.
 
 Run by signoff once per corner and point, from the project's root.
 """
@@ -27,22 +27,24 @@ RAMP_END = 4.0
 # the cells are compared once the last access pulse has ended
 END_CHECK = 15.0
 
+# the runs at the upper supply end read the other half of the rows
+SUPPLY_MIDDLE = 1.2
+
 
 def pattern_word(address, pattern):
     row, select = divmod(address, SELECTS)
     return ALL_ONES if (row + select + pattern) % 2 else 0
 
 
-def read_plan(pattern):
-    """(address, expected word) of each read. Pattern 0 reads the even rows and pattern 1
-    the odd rows, so the two runs of a corner and supply read every row once between
-    them: four rows from the top of the array on selects 0 to 3, then four from the bottom,
-    so that every word differs from the one before."""
-    top = [pattern + 2 * index for index in range(4)]
-    bottom = [ROWS - 2 + pattern - 2 * index for index in range(4)]
-    order = [(row, select) for rows in (top, bottom) for select, row in enumerate(rows)]
+def read_plan(pattern, upper=False):
+    """(address, expected word) of each read. The four runs of a corner (two patterns at the
+    two supply ends) read every row once between them: the rows of one residue mod 4, the
+    top and bottom one first, on selects 0 to 3, so that every word differs from the one
+    before."""
+    quarter = pattern % 2 + 2 * upper
+    rows = [quarter, quarter + 12, quarter + 4, quarter + 8]
     return [(SELECTS * row + select, pattern_word(SELECTS * row + select, pattern))
-            for row, select in order]
+            for select, row in enumerate(rows)]
 
 
 def latch_start(plan):
@@ -50,12 +52,13 @@ def latch_start(plan):
     return ~plan[0][1] & ALL_ONES
 
 
-def plan_faults(plan, latches, pattern):
+def plan_faults(plan, latches, pattern, upper=False):
     """Reasons why a read sequence could pass with a stuck Q latch or skip a row."""
     faults = []
+    quarter = pattern % 2 + 2 * upper
     rows = sorted(address // SELECTS for address, _ in plan)
-    if rows != list(range(pattern % 2, ROWS, 2)):
-        faults.append(f"rows read {rows}, not each row of parity {pattern % 2} once")
+    if rows != list(range(quarter, ROWS, 4)):
+        faults.append(f"rows read {rows}, not each row of residue {quarter} mod 4 once")
     selects = {address % SELECTS for address, _ in plan}
     if selects != set(range(SELECTS)):
         faults.append(f"column selects {sorted(selects)} only")
@@ -79,7 +82,7 @@ def read_deck(lines_of_circuit, relaxed, plan, latches, written, stop):
     rails = [rail(CORE, kind, row) for row in range(ROWS) for kind in ("vpwr", "vgnd")]
     outputs = [f"q{bit}" for bit in range(DATA_BITS)]
 
-    lines = ["* retention: standby operating point of the pattern, then one read a row"]
+    lines = ["* retention: standby operating point of the pattern, then reads of four rows"]
     lines += standby.header(klu=True) + lines_of_circuit
     lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
     lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
@@ -126,9 +129,10 @@ def main():
     vstandby = float(given) if given not in (None, "") else None
     level = vdd if vstandby is None else vstandby
 
-    plan = read_plan(pattern)
+    upper = vdd > SUPPLY_MIDDLE
+    plan = read_plan(pattern, upper)
     latches = latch_start(plan)
-    faults = plan_faults(plan, latches, pattern)
+    faults = plan_faults(plan, latches, pattern, upper)
     if faults:
         sys.exit("retention: " + "; ".join(faults))
 
