@@ -6,6 +6,7 @@ Run by signoff once per corner and sample, from the project's root.
 """
 
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -265,7 +266,7 @@ def read_deck(relaxed, vdd):
               "print read_one start_moved_mv",
               "let sample_at_ns = 1e9 * sample_at",
               "print mid sample_at_ns",
-              ".endc", ".end"]
+              *USAGE, ".endc", ".end"]
     return lines
 
 
@@ -371,7 +372,7 @@ def search_deck(lead, mid, sample_at_ns, lead_at_ns, vdd):
               "let search_undecided = $undecided",
               "let search_outside = $outside",
               "print offset_mv search_probes search_width search_bracketed search_undecided search_outside",
-              ".endc", ".end"]
+              *USAGE, ".endc", ".end"]
     return lines
 
 
@@ -386,6 +387,20 @@ FIGURES = ("lost", "standby_supply_mv", "split_mv", "bitline_split_mv", "wl_to_s
 
 SEARCH_FIGURES = ("offset_mv", "search_probes", "search_width", "search_bracketed",
                   "search_undecided", "search_outside")
+
+
+# every deck ends with its Newton iterations and time points, for the cost by deck
+USAGE = ("rusage totiter tranpoints",)
+DECKS = ("settle", "relax", "read", "search")
+
+
+def deck_usage(log):
+    """Newton iterations and transient time points that a deck's rusage printed last."""
+    usage = {}
+    for key, label in (("iterations", "Total iterations"), ("points", "Transient timepoints")):
+        counts = re.findall(rf"^{label} = (\d+)\s*$", log, re.MULTILINE)
+        usage[key] = int(counts[-1]) if counts else None
+    return usage
 
 
 def search_failure(found):
@@ -406,8 +421,8 @@ def main():
 
     # standby point: periphery settled on tied rails, ties opened, then a true op
     quiet = circuit(clock="low")
-    settled = standby.settle("settle", quiet, ties, start_levels(vdd))
-    relaxed = standby.relax("relax", quiet, ties, settled, SOURCE_NODES)
+    settled = standby.settle("settle", quiet, ties, start_levels(vdd), usage=USAGE)
+    relaxed = standby.relax("relax", quiet, ties, settled, SOURCE_NODES, usage=USAGE)
     standby_cpu = standby.child_cpu_seconds()
 
     found = standby.measure("read", read_deck(relaxed, vdd), FIGURES)
@@ -442,6 +457,11 @@ def main():
         print(f"{name} = {found[name]:.2f}")
     print(f"search_probes = {found['search_probes']:g}")
     print(f"search_undecided = {found['search_undecided']:g}")
+    for deck in DECKS:
+        with open(f"{deck}.log") as handle:
+            for key, count in deck_usage(handle.read()).items():
+                if count:
+                    print(f"{key}_{deck} = {count}")
     total_cpu = standby.child_cpu_seconds()
     print(f"cpu_standby_s = {standby_cpu:.1f}")
     print(f"cpu_read_s = {read_cpu:.1f}")

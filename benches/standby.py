@@ -153,19 +153,23 @@ def nodesets(levels, skip=SOURCE_NODES):
     return lines
 
 
-def settle(name, circuit, ties, start, time="3n"):
-    """A short transient from .ic levels with the rails tied firmly; returns every node."""
+def settle(name, circuit, ties, start, time="3n", usage=()):
+    """A short transient from .ic levels with the rails tied firmly; returns every node.
+
+    usage holds control lines that end the deck, such as an rusage report."""
     lines = [f"* {name}: periphery settled from initial levels, rails tied"] + header() + circuit
     lines += tie_lines(ties, "1")
     lines += [f".ic v({node})={value}" for node, value in sorted(start.items())]
     lines += [".control", "set num_threads=1", "save v(vdd)",
-              f"tran 20p {time} uic", f"wrnodev {name}.txt", ".endc", ".end"]
+              f"tran 20p {time} uic", f"wrnodev {name}.txt", *usage, ".endc", ".end"]
     run(name, lines)
     return read_levels(f"{name}.txt")
 
 
-def relax(name, circuit, ties, levels, skip=SOURCE_NODES):
-    """Open the rail ties a decade at a time; returns every node at the last point."""
+def relax(name, circuit, ties, levels, skip=SOURCE_NODES, usage=()):
+    """Open the rail ties a decade at a time; returns every node at the last point.
+
+    usage holds control lines that end the deck, such as an rusage report."""
     lines = [f"* {name}: rail ties opened from 1 S to 1e-{DECADES} S"] + header() + circuit
     lines.append("VTIE tie_decades 0 0")
     lines += tie_lines(ties)
@@ -175,7 +179,7 @@ def relax(name, circuit, ties, levels, skip=SOURCE_NODES):
     lines += [".control", "set num_threads=1", PLAIN_NEWTON, f"save v({first})",
               f"dc VTIE 0 {DECADES} {DECADE_STEP}", f"wrnodev {name}.txt",
               f"let rail_start = v({first})[0]", f"let rail_end = v({first})[length(v({first})) - 1]",
-              "print rail_start rail_end", ".endc", ".end"]
+              "print rail_start rail_end", *usage, ".endc", ".end"]
     run(name, lines)
     return read_levels(f"{name}.txt")
 

@@ -207,3 +207,23 @@ def test_search_without_a_lead_state_fails(monkeypatch):
     partial = {node: value for node, value in LEAD.items() if node != "xcolumn.xsense0.sb"}
     with pytest.raises(SystemExit):
         bench.search_deck(partial, 0.6, 1.0, 0.5, 1.2)
+
+
+USAGE_LOG = """Total iterations = 12
+Transient timepoints = 0
+No. of Data Rows : 74
+Total iterations = 285
+Transient iterations = 280
+Transient timepoints = 74
+"""
+
+
+def test_deck_usage_takes_the_last_report_of_a_deck():
+    assert bench.deck_usage(USAGE_LOG) == {"iterations": 285, "points": 74}
+    assert bench.deck_usage("no report") == {"iterations": None, "points": None}
+
+
+def test_every_deck_reports_its_usage(monkeypatch):
+    lines = search_lines(monkeypatch)
+    assert lines[-3:] == [*bench.USAGE, ".endc", ".end"]
+    assert bench.read_deck({}, 1.2)[-3:] == [*bench.USAGE, ".endc", ".end"]
