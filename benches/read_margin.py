@@ -59,13 +59,17 @@ PROBE_LIMIT = 16
 # 25 ps and 10 ps agree within 0.8 mV, so the search steps keep 25 ps.
 SEARCH_MAX_STEP = "25p"
 
-# The read saves its state when SPB starts to fall, three gates ahead of SAE, and every
+# The read saves its state when SAEB starts to fall, one gate ahead of SAE, and every
 # search step starts from that state with the sense amplifier and the data lines
 # left free to settle on the forced levels.
-LEAD_NODE = "xtiming.spb"
+LEAD_NODE = "xtiming.saeb"
 LEAD_LEVEL = 0.9
 FREE_NODES = {"xcolumn.dl0", "xcolumn.dlb0"} | {f"xcolumn.xsense0.{node}" for node in ("s", "sb", "t", "si", "sbi")}
 LEAD_FILE = "lead.txt"
+
+# a read or a probe has settled once S, SB and Q are within 5 % of their rails
+SENSE = "xcolumn.xsense0"
+SETTLED = 0.05
 
 
 def bitline_wire_ff(column=COLUMN):
@@ -216,7 +220,7 @@ def held_check():
 def read_deck(relaxed, vdd):
     stop = f"{STOP:g}n"
     saves = (f"save v(vdd) v(clk) v(sae) v(wl) v(vpwr) v(vgnd) v(bl{COLUMN}) v(blb{COLUMN}) "
-             f"v(xcolumn.dl0) v(xcolumn.dlb0) v(q0) v({LEAD_NODE})")
+             f"v(xcolumn.dl0) v(xcolumn.dlb0) v(q0) v({LEAD_NODE}) v({SENSE}.s) v({SENSE}.sb)")
     lines = ["* read_margin: first read of a standby row"]
     lines += standby.header(klu=False) + circuit() + standby.nodesets(relaxed, SOURCE_NODES)
     lines += [standby.TOLERANCES, ".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
@@ -226,7 +230,7 @@ def read_deck(relaxed, vdd):
               "set vgnd_op = \"$&vgnd_op\"",
               "print lost standby_supply_mv",
 
-              # the read leaves its state for the search, and ends once Q has been sampled
+              # the read leaves its state for the search, and ends once Q has been sampled or has settled
               READ_TOLERANCE, saves,
               f"stop when v({LEAD_NODE}) lt {LEAD_LEVEL * vdd:g}",
               f"tran 10p {stop} 0 50p",
@@ -240,6 +244,7 @@ def read_deck(relaxed, vdd):
               "delete all",
               f"let read_end = time[length(time) - 1] + {SETTLE + 0.1:g}e-9",
               "stop when time ge $&read_end",
+              *settled_stops(vdd),
               "resume",
               "let start_moved_mv = 1e3 * abs(v(vgnd)[0] - $vgnd_op)",
               "let level = v(vdd)[0]",
@@ -254,7 +259,10 @@ def read_deck(relaxed, vdd):
               "meas tran vgnd_sae find v(vgnd) at=sae_rise",
               "meas tran vpwr_sae find v(vpwr) at=sae_rise",
               f"let sample_at = sae_rise + {SETTLE:g}e-9",
-              "meas tran q_read find v(q0) at=sample_at",
+              "let q_read = v(q0)[length(time) - 1]",
+              "if time[length(time) - 1] ge sample_at",
+              "  meas tran q_read find v(q0) at=sample_at",
+              "end",
               "let split_mv = 1e3 * (dl_sae - dlb_sae)",
               "let bitline_split_mv = 1e3 * (bl_sae - blb_sae)",
               "let wl_to_sae_ps = 1e12 * (sae_rise - wl_rise)",
@@ -268,6 +276,16 @@ def read_deck(relaxed, vdd):
               "print mid sample_at_ns",
               *USAGE, ".endc", ".end"]
     return lines
+
+
+def settled_stops(vdd):
+    """Stops for a read or a probe whose first stage has latched to the rails with Q already
+    on the same side. The latch cannot turn back while SAE is high, so Q then is Q at the
+    sampling time."""
+    low = f"{SETTLED * vdd:.6g}"
+    high = f"{(1 - SETTLED) * vdd:.6g}"
+    return [f"stop when v({SENSE}.sb) lt {low} when v({SENSE}.s) gt {high} when v(q0) gt {high}",
+            f"stop when v({SENSE}.s) lt {low} when v({SENSE}.sb) gt {high} when v(q0) lt {low}"]
 
 
 def search_deck(lead, mid, sample_at_ns, lead_at_ns, vdd):
@@ -290,7 +308,6 @@ def search_deck(lead, mid, sample_at_ns, lead_at_ns, vdd):
               f"set low_rail = {DECIDED * vdd:.6g}",
               f"set high_rail = {(1 - DECIDED) * vdd:.6g}",
               f"set sample_at = {sample_at_ns - lead_at_ns:.6g}n",
-              f"set search_stop = {sample_at_ns - lead_at_ns + 0.1:.6g}n",
               f"set low = {START_LOW}",
               f"set high = {START_HIGH}",
               "set low_read = 0",
@@ -299,6 +316,7 @@ def search_deck(lead, mid, sample_at_ns, lead_at_ns, vdd):
               "set undecided = 0",
               "set outside = 0",
               "set finished = 0",
+              *settled_stops(vdd),
               f"repeat {PROBE_LIMIT}",
               "  if $finished = 0",
               "    destroy all",
@@ -318,9 +336,9 @@ def search_deck(lead, mid, sample_at_ns, lead_at_ns, vdd):
               f"    let dlb_level = {vdd:g} - (abs(trial) + trial) / 2",
               "    alter vfdl dc = dl_level",
               "    alter vfdlb dc = dlb_level",
-              "    save v(q0)",
-              f"    tran 10p $search_stop 0 {SEARCH_MAX_STEP}",
-              "    meas tran q_forced find v(q0) at=$sample_at",
+              f"    save v(q0) v({SENSE}.s) v({SENSE}.sb)",
+              f"    tran 10p $sample_at 0 {SEARCH_MAX_STEP}",
+              "    let q_forced = v(q0)[length(time) - 1]",
               "    let count = $probes + 1",
               "    set probes = \"$&count\"",
               "    if q_forced > $low_rail",

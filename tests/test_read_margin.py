@@ -100,7 +100,7 @@ def test_forcing_is_open_during_the_read_and_firm_in_the_search():
 
 LEAD = {"xcolumn.dl0": 1.1, "xcolumn.dlb0": 1.1, "xcolumn.xsense0.s": 1.1, "xcolumn.xsense0.sb": 1.1,
         "xcolumn.xsense0.t": 0.9, "xcolumn.xsense0.si": 0.0, "xcolumn.xsense0.sbi": 0.0,
-        "xcolumn.xsense0.y": 1.2, "q0": 0.0, "sae": 0.0, "xtiming.spb": 1.0, "vdd": 1.2, "fdl": 1.2}
+        "xcolumn.xsense0.y": 1.2, "q0": 0.0, "sae": 0.0, "xtiming.saeb": 1.0, "vdd": 1.2, "fdl": 1.2}
 
 
 def search_lines(monkeypatch):
@@ -111,7 +111,7 @@ def search_lines(monkeypatch):
 def test_search_starts_from_the_lead_with_the_sense_amplifier_free(monkeypatch):
     lines = search_lines(monkeypatch)
     held = {re.match(r"\.ic v\((\S+)\)", line).group(1) for line in lines if line.startswith(".ic")}
-    assert held == {"xcolumn.xsense0.y", "q0", "sae", "xtiming.spb"}
+    assert held == {"xcolumn.xsense0.y", "q0", "sae", "xtiming.saeb"}
     free = {re.match(r"\.nodeset v\((\S+)\)", line).group(1) for line in lines if line.startswith(".nodeset")}
     assert free == bench.FREE_NODES
     assert "set sample_at = 0.5n" in lines
@@ -124,15 +124,18 @@ def test_search_starts_on_the_middle_quarter_of_the_bisection_grid():
     assert -bench.RANGE + bench.START_HIGH * width == pytest.approx(0.025)
 
 
-# A comparator in place of the column: Q0 is high when DL0 - DLB0 exceeds the
-# threshold, and sits at mid-supply inside an optional band.
+# A comparator in place of the column: 0.1 ns into a step, Q0 goes high when DL0 - DLB0
+# exceeds the threshold, or to mid-supply inside an optional band. S and SB start high
+# and latch to the rails with Q, or sit at mid-supply with it.
 TOY = """* toy comparator
 VFDL fdl 0 1.2
 VFDLB fdlb 0 1.2
 RFDL fdl xcolumn.dl0 1
 RFDLB fdlb xcolumn.dlb0 1
-BQ q0 0 v = {decision}
+BQ q0 0 v = (time > 0.1n) ? ({decision}) : 0
 RQ q0 0 1k
+BS xcolumn.xsense0.s 0 v = (time > 0.1n) ? v(q0) : 1.2
+BSB xcolumn.xsense0.sb 0 v = (time > 0.1n) ? 1.2 - v(q0) : 1.2
 """
 
 
@@ -209,6 +212,33 @@ def test_search_without_a_lead_state_fails(monkeypatch):
         bench.search_deck(partial, 0.6, 1.0, 0.5, 1.2)
 
 
+def test_settled_stops_need_the_latch_and_q_on_the_same_side():
+    one, zero = bench.settled_stops(1.2)
+    assert one == "stop when v(xcolumn.xsense0.sb) lt 0.06 when v(xcolumn.xsense0.s) gt 1.14 when v(q0) gt 1.14"
+    assert zero == "stop when v(xcolumn.xsense0.s) lt 0.06 when v(xcolumn.xsense0.sb) gt 1.14 when v(q0) lt 0.06"
+
+
+def test_probes_end_at_the_sampling_time_and_take_q_at_their_last_point(monkeypatch):
+    lines = search_lines(monkeypatch)
+    assert "    tran 10p $sample_at 0 25p" in lines
+    assert "    let q_forced = v(q0)[length(time) - 1]" in lines
+    assert not any(line.strip().startswith("meas") for line in lines)
+
+
+@pytest.mark.parametrize("decision, end_ns", [("1.2", 0.1), ("0", 0.1), ("0.6", 0.5)])
+def test_probe_ends_once_settled_or_at_the_sampling_time(monkeypatch, tmp_path, decision, end_ns):
+    lines = search_lines(monkeypatch)
+    control = lines[lines.index(".control"):]
+    control.insert(control.index("    let q_forced = v(q0)[length(time) - 1]") + 1,
+                   "    let probe_end_ns = 1e9 * time[length(time) - 1]\n    print probe_end_ns")
+    deck = tmp_path / "search.sp"
+    deck.write_text(TOY.format(decision=decision) + "\n".join(control) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, env={**os.environ, "HOME": str(tmp_path)})
+    ends = [float(value) for value in re.findall(r"^probe_end_ns\s+=\s+(\S+)", result.stdout, re.MULTILINE)]
+    assert ends and all(end == pytest.approx(end_ns, abs=0.02) for end in ends)
+
+
 USAGE_LOG = """Total iterations = 12
 Transient timepoints = 0
 No. of Data Rows : 74
@@ -227,3 +257,13 @@ def test_every_deck_reports_its_usage(monkeypatch):
     lines = search_lines(monkeypatch)
     assert lines[-3:] == [*bench.USAGE, ".endc", ".end"]
     assert bench.read_deck({}, 1.2)[-3:] == [*bench.USAGE, ".endc", ".end"]
+
+
+def test_read_ends_at_its_sampling_time_or_once_settled(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    lines = bench.read_deck({}, 1.2)
+    last = lines.index("stop when time ge $&read_end")
+    assert lines[last + 1:last + 4] == [*bench.settled_stops(1.2), "resume"]
+    taken = lines.index("let q_read = v(q0)[length(time) - 1]")
+    assert lines[taken + 1:taken + 4] == ["if time[length(time) - 1] ge sample_at",
+                                          "  meas tran q_read find v(q0) at=sample_at", "end"]
