@@ -254,9 +254,10 @@ def openings(cycles):
     return [edge_time(index) for index, cycle in enumerate(cycles) if cycle.ce]
 
 
-def transient(stop, edges, opening=OPENING):
+def transient(stop, edges, opening=OPENING, parked=None):
     """Control lines of a transient to stop (ns) with the step held to OPENING_STEP only
-    over opening after each edge in edges.
+    over opening after each edge in edges, and around the clock's fall in that cycle
+    unless the clock stays high after the edge parked.
 
     ngspice has no maximum step by window. Its maximum step is tstep unless the variable
     nostepsizelimit is set, and it reads the variable again on every resume, so the run
@@ -267,8 +268,9 @@ def transient(stop, edges, opening=OPENING):
     """
     windows = []
     for edge in edges:
-        windows += [[edge + opening[0], edge + opening[1]],
-                    [edge + PERIOD / 2 + FALL[0], edge + PERIOD / 2 + FALL[1]]]
+        windows.append([edge + opening[0], edge + opening[1]])
+        if edge != parked:
+            windows.append([edge + PERIOD / 2 + FALL[0], edge + PERIOD / 2 + FALL[1]])
 
     # an opening that reaches the fall's window runs on into it
     merged = []

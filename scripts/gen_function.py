@@ -162,7 +162,7 @@ def main():
     out += [".control", "set num_threads=1",
             "save v(vbench) v(q0) v(q1) v(q2) v(q3) " + selects,
             "save " + " ".join(f"v({node})" for node in storage_nodes(CORE))]
-    out += transient(stop, openings(cycles), FUNCTION_OPENING)
+    out += transient(stop, openings(cycles), FUNCTION_OPENING, parked=edge_time(last))
     out += read_checks(reads, ["bit_errors", "reset_bit_errors"])
 
     # every cell against the last word written into it

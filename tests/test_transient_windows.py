@@ -69,6 +69,11 @@ def test_free_steps_between_opening_and_fall():
     assert benchgen.OPENING[1] < benchgen.PERIOD / 2 + benchgen.FALL[0]
 
 
+def test_no_fall_window_after_a_parked_edge():
+    times = pauses(benchgen.transient(100.0, [30.0, 50.0], parked=50.0))
+    assert times == pytest.approx([30.3, 35.6, 39.8, 41.0, 50.3, 55.6])
+
+
 def test_function_bench_shares_the_windows():
     assert gen_function.FUNCTION_OPENING == benchgen.OPENING
 

@@ -141,13 +141,13 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 
 | bench | kind | what it does |
 |---|---|---|
-| function | deck (typed out by scripts/gen_function.py) | 45 cycles: every cell started at the physical checkerboard, and every word that the bench writes started at the complement of its first write; writes through the ports into every row and column select with 0000, 1111, 0101 and 1010, back to back with opposite data, and into the words of the array's four corner cells; RST_N asserted in the data phase of a write; reads of opposite data back to back (the reset row counts the reads after the reset); CLK parked high and the rows still selected counted; and at the end every cell's storage nodes compared with the last word written into it or with the checkerboard |
-| retention | command, benches/retention.py | the standby operating point of the written checkerboard or its inverse, solved with every cell started at its written level (at vstandby when given, then the supply ramps to vdd), one read of every other row from its standby rails (the even rows with the checkerboard, the odd rows with its inverse, so the two runs of a corner and supply read every row; rows 0, 2, 4 and 6 on selects 0 to 3, then rows 14, 12, 10 and 8, shifted by one row for the inverse, so every expected word differs from the one before, with the Q latches started opposite to the first), then every cell's storage nodes compared with the pattern |
+| function | deck (typed out by scripts/gen_function.py) | 38 cycles: every cell started at the physical checkerboard, and every word that the bench writes started at the complement of its first write; one write into each row, row r on select r mod 4, so that each select takes four rows and all of 0000, 1111, 0101 and 1010, back to back with opposite data; writes into the two far-corner words that those miss (row 15 on select 0, and row 0 on select 3, which is the write that RST_N interrupts in its data phase); a write on the reset edge, which must not happen; reads of every written word with opposite data back to back (the reset row counts the reads of row 0); CLK parked high and the rows still selected counted; and at the end every cell's storage nodes compared with the last word written into it or with the checkerboard |
+| retention | command, benches/retention.py | the standby operating point of the written checkerboard or its inverse, solved with every cell started at its written level (at vstandby when given, then the supply ramps to vdd), one read of every fourth row from its standby rails, then every cell's storage nodes compared with the pattern. A run reads the rows of one residue mod 4 (0 for the checkerboard and 1 for its inverse at 1.2 V and below, 2 and 3 at 1.32 V), so the four runs of a corner read every row once; the top and the bottom row of the four come first, on selects 0 to 3, so every expected word differs from the one before, with the Q latches started opposite to the first |
 | standby_op | command, benches/standby_op.py | two operating points of the written checkerboard, rails started high and low |
 | leakage | command, benches/leakage.py | array current I(VDDA) + I(VDDB) + I(VDDW) warm and with every row's clamps shorted, periphery and total, from a transient that starts at the operating point |
 | hold_snm, read_snm | decks with tisane.snm_post | one extracted row with its VPWR and VGND held at their operating-point values by bench sources; butterfly of cell 1 by forcing its Q and QB by their extracted names, each swept from the top rail down, in standby (hold) or with the row open and the bitlines precharged, so the foot switch carries all 16 read currents (read) |
 | access | command, benches/access.py | one read of a standby row whose Q latches start inverted; access time, VPWR and VGND at WL rise and at SAE, and the data-line split at SAE |
-| read_margin | command, benches/read_margin.py | one column with mismatch in every device: the extracted row with its cell reading on its read VGND, the other rows' cells and bitline wire on the column, the decoder, column mux, sense amplifier and timing block; prints the data-line split at SAE less the sense amplifier's offset in the same sample. The offset is found by bisection on forced data lines in a deck of its own, on the grid of 0.78 mV steps over plus and minus 100 mV, starting on its middle quarter. Each probe starts from the read's own node voltages, saved three gates ahead of SAE, and runs only to the sampling of Q, with a 25 ps step at reltol 1e-3 (the read runs at 1e-4) |
+| read_margin | command, benches/read_margin.py | one column with mismatch in every device: the extracted row with its cell reading on its read VGND, the other rows' cells and bitline wire on the column, the decoder, column mux, sense amplifier and timing block; prints the data-line split at SAE less the sense amplifier's offset in the same sample. The offset is found by bisection on forced data lines in a deck of its own, on the grid of 0.78 mV steps over plus and minus 100 mV, starting on its middle quarter. Each probe starts from the read's own node voltages, saved one gate ahead of SAE, and runs to the sampling of Q or until the latch and Q have settled within 5 % of the rails, with a 25 ps step at reltol 1e-3 (the read runs at 1e-4) |
 | power | deck (typed out by scripts/gen_power.py) | a write of one row and a read of the other in turn, with 1111 in one row and 0000 in the other so that Q toggles on every read, then the VDD power, the drivers' power on the input pins over 10 cycles and the reads in error |
 | senseamp_offset | deck | offset of the sense amplifier by bisection on the DL/DLB split |
 | row_leakage | deck, in signoff/tisane_row.toml | standby current of the extracted row alone with its clamps and with them shorted |
