@@ -134,3 +134,16 @@ The windows were validated with `signoff sim signoff/tisane.toml BENCH` at commi
 | function, 45 cycles | ff | 1.32 V | stopped by hand at 219.8 ns (cycle 10), no error before | | | | |
 
 Every run that reached its end gave the figures of the CI run of dc0d715: access times of 3.95, 5.23, 3.09, 3.82 and 4.16 ns at tt, ss, ff, sf and fs, and at ss every printed digit of the access run before the change, 95.0 uW at tt and no bit error. No transient stopped. Against that CI run the iterations a cycle fell from 1,642 to 1,419 in the function run at ss (the plan is now 45 cycles, not 105) and from 2,093 to 1,917 in power, and retention at ss, 1.08 V fell from 1,560 to 1,457 to 1,462. Access rose by 8 % at ss (2,195 to 2,378), because its read ends at 19 ns and the free steps after 5.6 ns run at its reltol of 1e-4 through the wordline's fall and the precharge.
+
+## Free steps with a tighter truncation tolerance
+
+A lower trtol shortens the steps only where the circuit moves, which could replace the windows. The retention deck of ss, 1.08 V, pattern 0 that `signoff sim` wrote at 0c9d1f2 (eight reads then) was cut to its first 50 ns (two reads) and run by hand with `ngspice -b`, with the step left free over the whole run.
+
+| step control | result | transient iterations to 50 ns |
+|---|---|---|
+| windows as committed | to the end | 3,010 |
+| free, trtol 7 (default) | stopped at 33.47 ns, 3.47 ns after the second edge | |
+| free, trtol 2 | to the end | 3,366 |
+| free, trtol 1 | to the end | 3,809 |
+
+The tighter tolerance carried both reads through, but at 12 and 27 % more iterations than the windows, so the windows stay. Two reads are too few to show that a free step at trtol 2 holds over whole runs at every corner, and that was not tried.
