@@ -26,6 +26,11 @@ READ_TOLERANCE = "option reltol=1e-4"
 # the read stops before the clock falls; the specification's limit is 8 ns
 STOP = edge_time(0) + 9.0
 
+# The read ends once every Q has come within a tenth of the supply of the bit read, well
+# past the half-supply crossing that times it. A late or missing read runs on to STOP
+# and is measured, or fails, as before.
+SETTLED = 0.9
+
 
 def expected():
     """The checkerboard's word at ROW and SELECT, one bit a column group."""
@@ -41,7 +46,43 @@ def data_lines(bit):
     return f"v({CORE}.xcolumn.dl{bit})", f"v({CORE}.xcolumn.dlb{bit})"
 
 
-def read_deck(circuit, relaxed, stop=STOP):
+def settled(vdd, point=None):
+    """Conditions that every Q holds the word read: for a stop breakpoint, or with point
+    (an index such as "[length(time) - 1]") for a let expression."""
+    conditions = []
+    for bit, one in enumerate(expected()):
+        relation, level = ("gt", SETTLED * vdd) if one else ("lt", (1 - SETTLED) * vdd)
+        node = f"v(q{bit})" if point is None else f"v(q{bit}){point}"
+        conditions.append(f"{node} {relation} {level:g}")
+    return conditions
+
+
+def until_settled(lines, vdd):
+    """The lines of benchgen.transient() with a breakpoint that ends the run once Q has
+    settled on the word read. The window loop deletes every breakpoint at each pause, so
+    the breakpoint is set again there, and the loop resumes only while Q has not settled.
+    short then counts a missed pause or end only for a read that never settled."""
+    stop = "stop " + " ".join(f"when {condition}" for condition in settled(vdd))
+    done = "let done = " + " and ".join(f"({condition})" for condition in
+                                        settled(vdd, "[length(time) - 1]"))
+    tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(tran) == 1 and lines.count("  resume") == lines.count("  delete all") <= 1
+
+    patched = []
+    for index, line in enumerate(lines):
+        if index == tran[0]:
+            patched.append(stop)
+        if line == "  resume":
+            patched += ["  " + done, "  if done eq 0", "    resume", "  end"]
+            continue
+        patched.append(line)
+        if line == "  delete all":
+            patched.append("  " + stop)
+    return patched + [done, "let short = short * (done eq 0)",
+                      "let end_ns = time[length(time) - 1] * 1e9"]
+
+
+def read_deck(circuit, relaxed, vdd, stop=STOP):
     wl = f"v({rail(CORE, 'wl', ROW)})"
     vpwr = f"v({rail(CORE, 'vpwr', ROW)})"
     vgnd = f"v({rail(CORE, 'vgnd', ROW)})"
@@ -63,7 +104,7 @@ def read_deck(circuit, relaxed, stop=STOP):
     lines += ["save v(vbench) v(vdd) v(clk) " + outputs + f" {wl} {sae} " + lines_of_data,
               "save " + " ".join(f"v({node})" for node in standby.storage_nodes(CORE)),
               READ_TOLERANCE]
-    lines += transient(stop, [edge_time(0)])
+    lines += until_settled(transient(stop, [edge_time(0)]), vdd)
     lines += standby.hold_checks(CORE, standby.checkerboard, "[0]")
     lines += ["let start_weak_cells = weak_cells", f"let start_vpwr = {vpwr}[0]",
               f"let start_vgnd = {vgnd}[0]", "print start_weak_cells start_vpwr start_vgnd",
@@ -100,7 +141,7 @@ def read_deck(circuit, relaxed, stop=STOP):
               "let vgnd_at_sae_mv = vgnd_sae * 1e3",
               "let dl_split_at_sae_mv = split_sae * 1e3",
               "print t_access_ns vpwr_at_wl_mv vgnd_at_wl_mv vpwr_at_sae_mv vgnd_at_sae_mv",
-              "print dl_split_at_sae_mv short",
+              "print dl_split_at_sae_mv short end_ns",
               "rusage totiter", ".endc", ".end"]
     return lines
 
@@ -118,13 +159,13 @@ def read_standby_row(vdd, stop=STOP):
 
     names = ["op_weak_cells", "op_cell_supply", "op_vpwr", "op_vgnd", "start_weak_cells",
              "start_vpwr", "start_vgnd", "t_access_ns", "vpwr_at_wl_mv", "vgnd_at_wl_mv",
-             "vpwr_at_sae_mv", "vgnd_at_sae_mv", "dl_split_at_sae_mv", "short"]
+             "vpwr_at_sae_mv", "vgnd_at_sae_mv", "dl_split_at_sae_mv", "short", "end_ns"]
     names += [f"op_q{bit}" for bit in range(DATA_BITS)]
     before = standby.child_cpu_seconds()
-    found = standby.measure("access", read_deck(circuit, relaxed, stop), names)
+    found = standby.measure("access", read_deck(circuit, relaxed, vdd, stop), names)
     cpu = standby.child_cpu_seconds() - before
     if found["short"]:
-        sys.exit("access: the read stopped before its end")
+        sys.exit("access: the read stopped before its end with Q unsettled")
     weak = found["op_weak_cells"] + found["start_weak_cells"]
     if weak:
         sys.exit(f"access: {weak:g} cells below half their cell supply or of the wrong sign")
@@ -151,7 +192,8 @@ def main():
     print(f"dl_split_at_sae_mv = {found['dl_split_at_sae_mv']:.2f}")
 
     # CPU of the read deck (its operating point and transient) over the 50 MHz cycles that it spans
-    print(f"cpu_s_per_cycle = {cpu / (STOP / PERIOD):.2f}")
+    print(f"read_end_ns = {found['end_ns']:.3f}")
+    print(f"cpu_s_per_cycle = {cpu / (found['end_ns'] / PERIOD):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,73 @@
+import importlib.util
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import benchgen  # noqa: E402
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+access = load("access")
+
+VDD = 1.2
+
+
+def run(tmp_path, netlist, control):
+    deck = tmp_path / "toy.sp"
+    deck.write_text("* toy\n" + "\n".join(netlist + [".control"] + control + [".endc", ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=tmp_path, env={**os.environ, "HOME": str(tmp_path)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    return access.standby.figures(result.stdout)
+
+
+def ramp(node, at):
+    """A node that moves to the supply over 0.2 ns from at (ns), or never when at is None."""
+    if at is None:
+        return [f"V{node} {node} 0 0"]
+    return [f"V{node} {node} 0 pwl(0 0 {at}n 0 {at + 0.2}n {VDD})"]
+
+
+def read(tmp_path, rises):
+    """The access bench's transient on toy Q outputs that rise at the given times."""
+    assert all(access.expected())
+    netlist = ["VCLK clk 0 pwl(0 0 10n 0 10.1n 1.2)"]
+    for bit, at in enumerate(rises):
+        netlist += ramp(f"q{bit}", at)
+    control = ["save v(clk) v(q0) v(q1) v(q2) v(q3)"]
+    control += access.until_settled(benchgen.transient(access.STOP, [benchgen.edge_time(0)]), VDD)
+    control += [f"meas tran q{bit}_edge when v(q{bit})={VDD / 2:g} rise=1" for bit in range(len(rises))]
+    control.append("print short end_ns")
+    return run(tmp_path, netlist, control)
+
+
+def test_read_ends_once_every_q_has_settled(tmp_path):
+    found = read(tmp_path, [13.0, 13.5, 13.2, 14.0])
+    assert found["short"] == 0
+    assert 14.1 < found["end_ns"] < 14.3
+    assert found["q3_edge"] == pytest.approx(14.1e-9, abs=2e-12)
+
+
+def test_late_read_runs_past_the_window_and_is_timed(tmp_path):
+    found = read(tmp_path, [13.0, 13.0, 13.0, 17.0])
+    assert found["short"] == 0
+    assert 17.1 < found["end_ns"] < 17.3
+    assert found["q3_edge"] == pytest.approx(17.1e-9, abs=2e-12)
+
+
+def test_missing_bit_runs_to_the_stop(tmp_path):
+    found = read(tmp_path, [13.0, 13.0, 13.0, None])
+    assert found["short"] == 0
+    assert found["end_ns"] == pytest.approx(access.STOP)
+    assert "q3_edge" not in found
