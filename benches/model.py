@@ -22,8 +22,9 @@ ROW = access.ROW
 SELECT = access.SELECT
 EDGES = (2.0, 22.0)
 
-# Both the control path and the transistor read run until just before the next rising
-# edge, so that a late SAE is still measured and judged against the access limit.
+# The control path, the row and the transistor read end once their last timed event has
+# passed, and run on at most until just before the next rising edge, so that a late SAE
+# is still measured and judged against the access limit.
 CONTROL_STOP = EDGES[1] + 19.0
 READ_STOP = access.edge_time(0) + 19.0
 COLUMN_STOP = column.CLOCK_EDGE + 19.0
@@ -42,6 +43,23 @@ assert max(SPLITS) <= column.RANGE
 
 # the lowest cell supply is found by sweeping a lone cell's VPWR down from the supply
 HOLD_STEP = 0.002
+
+
+def in_turn(tran, stop, events):
+    """Control lines of a transient that pauses at each event in turn and ends at the
+    last. An event is a pair of control lines to run first and the conditions of its
+    stop breakpoint, which must all hold at once. An event that never comes leaves the
+    run to go on to stop (ns), as it did before, and the events after it are skipped."""
+    lines = []
+    for index, (before, conditions) in enumerate(events):
+        lines += before
+        lines += ["delete all"] * (index > 0)
+        lines.append("stop " + " ".join(f"when {condition}" for condition in conditions))
+        if index == 0:
+            lines.append(tran)
+        else:
+            lines += [f"if time[length(time) - 1] lt {stop:g}e-9 - 1e-12", "  resume", "end"]
+    return lines
 
 
 def control_deck(vdd):
@@ -107,11 +125,19 @@ def control_deck(vdd):
     for bit in range(DATA_BITS):
         lines.append(f"XL{bit} load{bit} loadb{bit} 0 q{bit} vbench vbench 0 sg13g2_dfrbp_1")
 
+    # the run ends when ACC falls after the second edge, the last of the events timed
     after = f"td={second - 1:g}n"
+    level = vdd / 2
+    address = [f"v(aq{bit}) {'gt' if (target >> bit) & 1 else 'lt'} {level:g}" for bit in range(ADDRESS_BITS)]
+    events = [([], [f"time gt {second - 1:g}e-9", f"v(clk) gt {level:g}"] + address),
+              ([], [f"v(acc) gt {level:g}"]),
+              ([], [f"v(sel{ROW}) gt {level:g}"]),
+              ([], [f"v(sae) gt {level:g}"]),
+              ([], [f"v(acc) lt {level:g}"])]
     lines += [".control", "set num_threads=1", access.READ_TOLERANCE,
-              "save v(vbench) v(clk) v(acc) v(sae) v(sel{}) {}".format(ROW, " ".join(f"v(aq{bit})" for bit in range(ADDRESS_BITS))),
-              f"tran 10p {CONTROL_STOP:g}n 0 50p uic",
-              "let half = v(vbench)[0] / 2",
+              "save v(vbench) v(clk) v(acc) v(sae) v(sel{}) {}".format(ROW, " ".join(f"v(aq{bit})" for bit in range(ADDRESS_BITS)))]
+    lines += in_turn(f"tran 10p {CONTROL_STOP:g}n 0 50p uic", CONTROL_STOP, events)
+    lines += ["let half = v(vbench)[0] / 2",
               f"meas tran clk_edge when v(clk)=half rise=1 {after}",
               f"meas tran acc_rise when v(acc)=half rise=1 {after}",
               f"meas tran acc_fall when v(acc)=half fall=1 {after}",
@@ -132,10 +158,22 @@ def control_deck(vdd):
     return lines
 
 
-def row_deck(relaxed):
+def row_deck(relaxed, vdd):
     """The read margin's column: a row opened from its standby point; the wordline
     hold-back, the rails' recovery and the data-line split rate."""
     early, late = SPLIT_TIMES
+    mid = vdd / 2
+
+    # The run ends once each rail has passed its last timed level and the later split is
+    # taken, each waited for in the order of the opening. VGND rises again under the read
+    # currents once WL is up, so the rails cannot be waited for together.
+    levels = [f"let pwr_stop = {vdd:g} - ({vdd:g} - $vpwr_op) / exp(3)",
+              "let gnd_stop = $vgnd_op / exp(3)"]
+    events = [([], [f"v(sel0) gt {mid:g}"]),
+              (levels, ["v(vgnd) lt $&gnd_stop"]),
+              ([], ["v(vpwr) gt $&pwr_stop"]),
+              ([], [f"v(wl) gt {mid:g}"]),
+              ([f"let split_stop = time[length(time) - 1] + {late:g}e-9"], ["time ge $&split_stop"])]
     lines = ["* model: row opened from standby"]
     lines += standby.header(klu=False) + column.circuit() + standby.nodesets(relaxed, column.SOURCE_NODES)
     lines += [standby.TOLERANCES, ".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
@@ -144,9 +182,9 @@ def row_deck(relaxed):
               "set vpwr_op = \"$&vpwr_op\"", "set vgnd_op = \"$&vgnd_op\"",
               "print lost vpwr_op vgnd_op",
               access.READ_TOLERANCE,
-              "save v(vdd) v(sel0) v(wl) v(vpwr) v(vgnd) v(xcolumn.dl0) v(xcolumn.dlb0)",
-              f"tran 10p {COLUMN_STOP:g}n 0 50p",
-              "let level = v(vdd)[0]",
+              "save v(vdd) v(sel0) v(wl) v(vpwr) v(vgnd) v(xcolumn.dl0) v(xcolumn.dlb0)"]
+    lines += in_turn(f"tran 10p {COLUMN_STOP:g}n 0 50p", COLUMN_STOP, events)
+    lines += ["let level = v(vdd)[0]",
               "let mid = level / 2",
               "let start_moved_mv = 1e3 * abs(v(vgnd)[0] - $vgnd_op)",
               "let split = v(xcolumn.dl0) - v(xcolumn.dlb0)",
@@ -254,7 +292,7 @@ def main():
     quiet = column.circuit(clock="low")
     settled = standby.settle("settle", quiet, ties, column.start_levels(vdd))
     relaxed = standby.relax("relax", quiet, ties, settled, column.SOURCE_NODES)
-    row = standby.measure("row", row_deck(relaxed),
+    row = standby.measure("row", row_deck(relaxed, vdd),
                           ("lost", "t_sel_wl", "tau_vpwr", "tau_vgnd", "t_vpwr_delay", "t_vgnd_delay", "split_rate", "split_lag",
                            "cell_supply", "start_moved_mv"))
     if row["lost"]:

@@ -19,6 +19,7 @@ def load(name):
 
 
 access = load("access")
+model = load("model")
 
 VDD = 1.2
 
@@ -71,3 +72,27 @@ def test_missing_bit_runs_to_the_stop(tmp_path):
     assert found["short"] == 0
     assert found["end_ns"] == pytest.approx(access.STOP)
     assert "q3_edge" not in found
+
+
+def events(tmp_path, times, stop=20.0):
+    """in_turn on toy nodes a, b and c, each event waiting for the node that follows."""
+    netlist = []
+    for node, at in zip("abc", times):
+        netlist += ramp(node, at)
+    turns = [([], [f"v({node}) gt {VDD / 2:g}"]) for node in "abc"]
+    control = ["save v(a) v(b) v(c)"]
+    control += model.in_turn(f"tran 10p {stop:g}n 0 50p", stop, turns)
+    control += ["let end_ns = time[length(time) - 1] * 1e9", "print end_ns"]
+    return run(tmp_path, netlist, control)
+
+
+def test_events_in_turn_end_at_the_last(tmp_path):
+    assert 8.1 < events(tmp_path, [2.0, 5.0, 8.0])["end_ns"] < 8.2
+
+
+def test_event_before_its_turn_still_counts(tmp_path):
+    assert 8.1 < events(tmp_path, [5.0, 2.0, 8.0])["end_ns"] < 8.2
+
+
+def test_missing_event_runs_to_the_stop(tmp_path):
+    assert events(tmp_path, [2.0, None, 8.0])["end_ns"] == pytest.approx(20.0)
