@@ -92,7 +92,10 @@ def read_deck(circuit, relaxed, vdd, stop=STOP):
 
     lines = ["* access: first read of a standby row"] + standby.header() + circuit
     lines += standby.nodesets(relaxed) + [standby.TOLERANCES]
-    lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
+    # The checks look up each node in the plot, which costs seconds when the plot holds
+    # every node of the macro, so only the nodes checked are saved.
+    storage = "save " + " ".join(f"v({node})" for node in standby.storage_nodes(CORE))
+    lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, storage, "save " + outputs, "op"]
     lines += standby.hold_checks(CORE, standby.checkerboard)
     lines += ["let op_weak_cells = weak_cells", "let op_cell_supply = cell_supply",
               f"let op_vpwr = {vpwr}", f"let op_vgnd = {vgnd}",
@@ -101,9 +104,7 @@ def read_deck(circuit, relaxed, vdd, stop=STOP):
         lines += [f"let op_q{bit} = v(q{bit})", f"print op_q{bit}"]
 
     # the transient solves its own operating point, so its first point is checked again
-    lines += ["save v(vbench) v(vdd) v(clk) " + outputs + f" {wl} {sae} " + lines_of_data,
-              "save " + " ".join(f"v({node})" for node in standby.storage_nodes(CORE)),
-              READ_TOLERANCE]
+    lines += ["save v(vbench) v(vdd) v(clk) " + f"{wl} {sae} " + lines_of_data, READ_TOLERANCE]
     lines += until_settled(transient(stop, [edge_time(0)]), vdd)
     lines += standby.hold_checks(CORE, standby.checkerboard, "[0]")
     lines += ["let start_weak_cells = weak_cells", f"let start_vpwr = {vpwr}[0]",

@@ -34,7 +34,9 @@ def ties(power, ground):
 def operating_point(name, levels):
     lines = [f"* {name}: standby operating point"] + standby.header() + circuit()
     lines += standby.nodesets(levels) + [standby.TOLERANCES]
-    lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, "op"]
+    # only the nodes checked are saved, since each check's lookup in a plot of every node is slow
+    storage = "save " + " ".join(f"v({node})" for node in standby.storage_nodes("xm"))
+    lines += [".control", "set num_threads=1", standby.PLAIN_NEWTON, storage, "op"]
     lines += standby.hold_checks("xm", standby.checkerboard)
     lines.append("print weak_cells cell_supply")
     for row in range(ROWS):
