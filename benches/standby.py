@@ -153,13 +153,15 @@ def nodesets(levels, skip=SOURCE_NODES):
     return lines
 
 
-def settle(name, circuit, ties, start, time="3n"):
-    """A short transient from .ic levels with the rails tied firmly; returns every node."""
+def settle(name, circuit, ties, start, time="3n", step="20p"):
+    """A short transient from .ic levels with the rails tied firmly; returns every node.
+
+    step is the transient's print step, which also caps its time step."""
     lines = [f"* {name}: periphery settled from initial levels, rails tied"] + header() + circuit
     lines += tie_lines(ties, "1")
     lines += [f".ic v({node})={value}" for node, value in sorted(start.items())]
     lines += [".control", "set num_threads=1", "save v(vdd)",
-              f"tran 20p {time} uic", f"wrnodev {name}.txt", ".endc", ".end"]
+              f"tran {step} {time} uic", f"wrnodev {name}.txt", ".endc", ".end"]
     run(name, lines)
     return read_levels(f"{name}.txt")
 

@@ -15,6 +15,9 @@ from standby import ROWS, rail  # noqa: E402
 # settled cell supply, with the cells at full levels of those rails
 LOW_START = 0.15
 
+# the tied settle is quiet after its first few hundred picoseconds, so its step is capped at 60 ps
+SETTLE_STEP = "60p"
+
 
 def circuit():
     lines = standby.includes() + standby.idle_macro()
@@ -54,7 +57,7 @@ def main():
 
     # periphery settled once, rails tied to the supplies
     start = standby.cell_levels("xm", standby.checkerboard, vdd, 0.0)
-    settled = standby.settle("settle", circuit(), ties("vdda", "0"), start)
+    settled = standby.settle("settle", circuit(), ties("vdda", "0"), start, step=SETTLE_STEP)
 
     high = standby.relax("relax_high", circuit(), ties("vdda", "0"), settled)
     high_point = operating_point("op_high", high)
