@@ -78,11 +78,11 @@ def until_settled(lines, vdd):
         patched.append(line)
         if line == "  delete all":
             patched.append("  " + stop)
-    return patched + [done, "let short = short * (done eq 0)",
-                      "let end_ns = time[length(time) - 1] * 1e9"]
+    return patched + [done, "let short = short * (done eq 0)"]
 
 
-def read_deck(circuit, relaxed, vdd, stop=STOP):
+def read_deck(circuit, relaxed, stop=STOP, vdd=None):
+    """The read deck; with vdd given, the read ends once Q has settled (see until_settled)."""
     wl = f"v({rail(CORE, 'wl', ROW)})"
     vpwr = f"v({rail(CORE, 'vpwr', ROW)})"
     vgnd = f"v({rail(CORE, 'vgnd', ROW)})"
@@ -104,8 +104,11 @@ def read_deck(circuit, relaxed, vdd, stop=STOP):
         lines += [f"let op_q{bit} = v(q{bit})", f"print op_q{bit}"]
 
     # the transient solves its own operating point, so its first point is checked again
-    lines += ["save v(vbench) v(vdd) v(clk) " + f"{wl} {sae} " + lines_of_data, READ_TOLERANCE]
-    lines += until_settled(transient(stop, [edge_time(0)]), vdd)
+    lines += ["save v(vbench) v(vdd) v(clk) " + outputs + f" {wl} {sae} " + lines_of_data,
+              "save " + " ".join(f"v({node})" for node in standby.storage_nodes(CORE)),
+              READ_TOLERANCE]
+    run = transient(stop, [edge_time(0)])
+    lines += (run if vdd is None else until_settled(run, vdd)) + ["let end_ns = time[length(time) - 1] * 1e9"]
     lines += standby.hold_checks(CORE, standby.checkerboard, "[0]")
     lines += ["let start_weak_cells = weak_cells", f"let start_vpwr = {vpwr}[0]",
               f"let start_vgnd = {vgnd}[0]", "print start_weak_cells start_vpwr start_vgnd",
@@ -163,7 +166,7 @@ def read_standby_row(vdd, stop=STOP):
              "vpwr_at_sae_mv", "vgnd_at_sae_mv", "dl_split_at_sae_mv", "short", "end_ns"]
     names += [f"op_q{bit}" for bit in range(DATA_BITS)]
     before = standby.child_cpu_seconds()
-    found = standby.measure("access", read_deck(circuit, relaxed, vdd, stop), names)
+    found = standby.measure("access", read_deck(circuit, relaxed, stop, vdd), names)
     cpu = standby.child_cpu_seconds() - before
     if found["short"]:
         sys.exit("access: the read stopped before its end with Q unsettled")

@@ -48,6 +48,7 @@ def read(tmp_path, rises):
         netlist += ramp(f"q{bit}", at)
     control = ["save v(clk) v(q0) v(q1) v(q2) v(q3)"]
     control += access.until_settled(benchgen.transient(access.STOP, [benchgen.edge_time(0)]), VDD)
+    control.append("let end_ns = time[length(time) - 1] * 1e9")
     control += [f"meas tran q{bit}_edge when v(q{bit})={VDD / 2:g} rise=1" for bit in range(len(rises))]
     control.append("print short end_ns")
     return run(tmp_path, netlist, control)
@@ -96,3 +97,14 @@ def test_event_before_its_turn_still_counts(tmp_path):
 
 def test_missing_event_runs_to_the_stop(tmp_path):
     assert events(tmp_path, [2.0, None, 8.0])["end_ns"] == pytest.approx(20.0)
+
+
+def test_read_deck_settles_only_when_given_the_supply(monkeypatch):
+    # the waveform plot takes the read deck without a supply and needs the whole read
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    full = access.read_deck([], {})
+    settling = access.read_deck([], {}, vdd=VDD)
+    assert not any(line.startswith("stop when v(q") for line in full)
+    assert sum(line.strip().startswith("stop when v(q") for line in settling) == 2
+    assert "let end_ns = time[length(time) - 1] * 1e9" in full
