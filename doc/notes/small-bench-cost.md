@@ -37,7 +37,7 @@ The rails of the row deck are waited for one at a time in the order of the openi
 
 ## Results
 
-Each line is a pair of runs made side by side, the parent c113182 from a copy of the tree and this branch from the worktree, with `/usr/bin/time` around `signoff sim` for the CPU. The fault runs are the same pair on copies patched with tests/faults/slow_delay_stage.patch and rebuilt with `make netlists`.
+Each line but one is a pair of runs made side by side, the parent c113182 from a copy of the tree and this branch from the worktree, with `/usr/bin/time` around `signoff sim` for the CPU. The fault runs are the same pair on copies patched with tests/faults/slow_delay_stage.patch and rebuilt with `make netlists`.
 
 | run | CPU before | CPU after | figures before | figures after |
 |---|---|---|---|---|
@@ -49,8 +49,19 @@ Each line is a pair of runs made side by side, the parent c113182 from a copy of
 | `standby_op --corner ss --at vdd=1.08` | 89.2 s | 51.7 s | 0 cells not held, 372.31 mV, rail delta 0.041 mV | 0, 372.31 mV, 0.020 mV |
 | `standby_op --corner ff --at vdd=1.32` | 74.3 s | 52.2 s | 0, 762.75 mV, 0 mV | the same |
 | `standby_op --corner sf --at vdd=1.08` | 60.4 s | 47.2 s | 0, 521.09 mV, 0 mV | the same |
+| `model --corner ff,sf -j 2`, not side by side but the parent first and the branch a few minutes later | 216.2, 222.4 s (cpu_s) | 136.8, 147.6 s | ff error 0.21 %, model 3.099 ns; sf 0.14 %, 3.818 ns; transistor 3.0926, 3.8232 ns | ff 0.17 %, 3.098 ns; sf 0.16 %, 3.817 ns; transistor the same |
 
-The planted fault is still caught at ss. Its transistor read is late, runs past the step window and ends once Q settles at 18.69 ns, before its old stop at 29 ns (1,603 iterations against 2,792). The other corners, supplies and the power bench were not run after the change.
+The branch was then run whole at every corner with `-j 2`:
+
+| run | CPU | figures |
+|---|---|---|
+| `access` | 346 s for 5 corners | access time, rails and split at tt, ss, ff, sf and fs the same to every digit as the CI run of 2498ce9 (3.9487, 5.2324, 3.0923, 3.8248, 4.1571 ns); the read ends 13.3 to 15.5 ns, in 1,056 to 1,354 iterations |
+| `model` | 720 s for 5 corners | model_access 1.02, 1.82, 0.17, 0.16 and 0.31 %, model_access_time 3.909 to 5.137 ns, no rail hazard |
+| `standby_op` | 747 s for 15 runs | 0 cells not held in every run, cell supplies at 1.08 V of 656.78, 372.31, 553.72, 521.09 and 428.46 mV, rail delta 0.02 mV at most |
+
+The control deck's pauses move its edges by up to 2 ps (t_clk_acc at sf 0.8213 against 0.8234 ns), which is where the model's error at ff and sf moved by 0.02 to 0.04 percentage points.
+
+The planted fault is still caught at ss. Its transistor read is late, runs past the step window and ends once Q settles at 18.69 ns, before its old stop at 29 ns (1,603 iterations against 2,792). The fault was not run at fs, and the power bench was not run after the change, since its deck is unchanged.
 
 ## Not adopted
 
@@ -63,4 +74,4 @@ The planted fault is still caught at ss. Its transistor read is late, runs past 
 
 ## What is left
 
-With these changes the four benches and the fault's model runs cost about a fifth less in a CI run, not half. Taking the pairs above for every corner, the block comes down from about 4,400 to about 3,400 CPU seconds, and power's 868 s is unchanged. What remains is held outside these benches: the 25 ps step window of the macro reads (1,150 of the 1,327 iterations of the access read at ss), the expansion of every macro deck, and power's tolerance.
+With these changes the four benches and the fault's model runs cost about a quarter less in a CI run, not half. CI runs access and model at 5 corners, the fault's model at 5 and standby_op 15 times. Taking the runs above for the corners not paired, the block comes down from about 4,800 to about 3,600 CPU seconds (about 3,900 to 2,800 without power, whose 868 s is unchanged). What remains is held outside these benches: the 25 ps step window of the macro reads (1,150 of the 1,327 iterations of the access read at ss), the expansion of every macro deck, and power's tolerance.
