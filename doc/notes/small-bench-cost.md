@@ -46,6 +46,7 @@ Each line but one is a pair of runs made side by side, the parent c113182 from a
 | `model --corner ss` | 232.3 s | 168.0 s | error 1.82 %, model 5.137 ns, transistor 5.2324 ns | the same; t_clk_sae 4.831 against 4.832 ns, t_acc_sel 0.319 against 0.3195 ns |
 | `model --corner tt` | 199.4 s | 136.3 s | error 1.02 %, model 3.909 ns, transistor 3.9494 ns | the same; t_clk_aq 0.3453 against 0.3441 ns |
 | model with the slow delay stage, ss | 244.8 s | 202.4 s | model 8.102 ns (limit missed), transistor 8.3527 ns | the same |
+| model with the slow delay stage, fs | 247.9 s | 185.1 s | model 8.441 ns (limit missed), transistor 8.4747 ns | the same |
 | `standby_op --corner ss --at vdd=1.08` | 89.2 s | 51.7 s | 0 cells not held, 372.31 mV, rail delta 0.041 mV | 0, 372.31 mV, 0.020 mV |
 | `standby_op --corner ff --at vdd=1.32` | 74.3 s | 52.2 s | 0, 762.75 mV, 0 mV | the same |
 | `standby_op --corner sf --at vdd=1.08` | 60.4 s | 47.2 s | 0, 521.09 mV, 0 mV | the same |
@@ -61,7 +62,7 @@ The branch was then run whole at every corner with `-j 2`:
 
 The control deck's pauses move its edges by up to 2 ps (t_clk_acc at sf 0.8213 against 0.8234 ns), which is where the model's error at ff and sf moved by 0.02 to 0.04 percentage points.
 
-The planted fault is still caught at ss. Its transistor read is late, runs past the step window and ends once Q settles at 18.69 ns, before its old stop at 29 ns (1,603 iterations against 2,792). The fault was not run at fs, and the power bench was not run after the change, since its deck is unchanged.
+The planted fault is still caught at ss and fs. Its transistor read is late, runs past the step window and ends once Q settles at 18.69 ns at ss and 18.78 ns at fs, before its old stop at 29 ns (1,603 iterations against 2,792 at ss, 1,560 against 2,599 at fs). The power bench was not run after the change, since its deck is unchanged.
 
 ## Not adopted
 
