@@ -158,7 +158,7 @@ Every bench is a plain ngspice deck in benches/ or, where it chains simulations,
 
 The standby operating point is found in three steps, because a row also has a collapsed DC solution with its cells mid-rail. A short transient settles the periphery with the rails tied, a DC sweep opens the ties in decades down to 1e-20 S, and a true operating point is then solved by plain Newton from those node voltages, with gmin and abstol at 1e-21. The benches/standby.py module holds this chain.
 
-The macro transients (function, retention, power, access) start with every cell holding a level (an .ic on each Q and QB, released after the operating point; retention and access take their levels from the standby operating point), use KLU and run with gear integration. A row that opens from standby gave a Newton iterate that was NaN at every node on a large step, and no smaller step recovered (doc/notes/timestep-too-small.md). The step is therefore held to 25 ps from 0.3 to 5.6 ns after every clock edge that starts an access, which covers the row's opening, the sense amplifier and a write's flip at every corner, and from 0.2 ns before to 1.0 ns after the clock's fall in that cycle. It is left to the circuit's edges elsewhere, including the wordline's fall and the precharge. ngspice has no maximum step by window, so the control block pauses the transient at each end of the window and resumes it with the variable nostepsizelimit cleared or set (doc/notes/opening-step-window.md). No deck carries a node shunt. A macro bench prints its figures only when its transient reached every pause and its end, and each prints cpu_s_per_cycle and iterations_per_cycle. The power bench's input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin.
+The macro transients (function, retention, power, access) start with every cell holding a level (an .ic on each Q and QB, released after the operating point; retention and access take their levels from the standby operating point), use KLU and run with gear integration. A row that opens from standby gave a Newton iterate that was NaN at every node on a large step, and no smaller step recovered (doc/notes/timestep-too-small.md). The step is therefore held to 25 ps from 0.3 to 5.6 ns after every clock edge that starts an access, which covers the row's opening, the sense amplifier and a write's flip at every corner, and from 0.2 ns before to 1.0 ns after the clock's fall in that cycle. It is left to the circuit's edges elsewhere, including the wordline's fall and the precharge. ngspice has no maximum step by window, so the control block pauses the transient at each end of the window and resumes it with the variable nostepsizelimit cleared or set (doc/notes/opening-step-window.md). No deck carries a node shunt. A macro bench prints its figures only when its transient reached every pause and its end, and each prints cpu_s_per_cycle and iterations_per_cycle. The access read, and the model's transistor read, end instead once every Q has come within a tenth of the supply of the bit read; a read that never settles runs on to its end as before, and one that stops first prints nothing. In the function bench the clock stays high after the last edge, which therefore takes no window at the fall (doc/notes/parked-clock-resume-stop.md). The power bench's input-pin figure is the bench supply times the charge that flows into the pins through a 0 V source in series with each pin.
 
 The model, logic, reset and flow benches have no corners except model, which runs at every corner at 1.08 V. The model takes no figure from the transistor read that it is compared with. Each figure comes from a block simulation at the same corner, and the model adds the steps as the pulse runs them: CLK to ACC, ACC to SEL, SEL to WL (with each rail's recovery checked at WL rise), and CLK to SAE from the control path, the data-line split at SAE from the split rate and lag measured in the row deck, and SAE to Q from the sense amplifier's time at the split it sees. A row that stands by takes its settled cell supply, and loses its data in the model when that supply is below the lowest supply at which a lone cell holds. The model reads AQ, WEQ and DQ through the pulse as the decoder and write drivers do, so a register that moves during an access spoils the words that it touches.
 
