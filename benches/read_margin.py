@@ -59,10 +59,11 @@ PROBE_LIMIT = 16
 # 25 ps and 10 ps agree within 0.8 mV, so the search steps keep 25 ps.
 SEARCH_MAX_STEP = "25p"
 
-# The read saves its state when SAEB starts to fall, one gate ahead of SAE, and every
+# The read saves its state when SPB starts to fall, three gates ahead of SAE, and every
 # search step starts from that state with the sense amplifier and the data lines
-# left free to settle on the forced levels.
-LEAD_NODE = "xtiming.saeb"
+# left free to settle on the forced levels. Saved one gate ahead (SAEB), the state had SAE
+# far enough up that the probe's own operating point latched at ss, before any step.
+LEAD_NODE = "xtiming.spb"
 LEAD_LEVEL = 0.9
 FREE_NODES = {"xcolumn.dl0", "xcolumn.dlb0"} | {f"xcolumn.xsense0.{node}" for node in ("s", "sb", "t", "si", "sbi")}
 LEAD_FILE = "lead.txt"
@@ -281,11 +282,12 @@ def read_deck(relaxed, vdd):
 def settled_stops(vdd):
     """Stops for a read or a probe whose first stage has latched to the rails with Q already
     on the same side. The latch cannot turn back while SAE is high, so Q then is Q at the
-    sampling time."""
+    sampling time. A stop at the first point would leave one point, which ngspice cannot
+    index, so none is taken there."""
     low = f"{SETTLED * vdd:.6g}"
     high = f"{(1 - SETTLED) * vdd:.6g}"
-    return [f"stop when v({SENSE}.sb) lt {low} when v({SENSE}.s) gt {high} when v(q0) gt {high}",
-            f"stop when v({SENSE}.s) lt {low} when v({SENSE}.sb) gt {high} when v(q0) lt {low}"]
+    return [f"stop when v({SENSE}.sb) lt {low} when v({SENSE}.s) gt {high} when v(q0) gt {high} when time gt 0",
+            f"stop when v({SENSE}.s) lt {low} when v({SENSE}.sb) gt {high} when v(q0) lt {low} when time gt 0"]
 
 
 def search_deck(lead, mid, sample_at_ns, lead_at_ns, vdd):

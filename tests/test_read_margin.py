@@ -100,7 +100,7 @@ def test_forcing_is_open_during_the_read_and_firm_in_the_search():
 
 LEAD = {"xcolumn.dl0": 1.1, "xcolumn.dlb0": 1.1, "xcolumn.xsense0.s": 1.1, "xcolumn.xsense0.sb": 1.1,
         "xcolumn.xsense0.t": 0.9, "xcolumn.xsense0.si": 0.0, "xcolumn.xsense0.sbi": 0.0,
-        "xcolumn.xsense0.y": 1.2, "q0": 0.0, "sae": 0.0, "xtiming.saeb": 1.0, "vdd": 1.2, "fdl": 1.2}
+        "xcolumn.xsense0.y": 1.2, "q0": 0.0, "sae": 0.0, "xtiming.spb": 1.0, "vdd": 1.2, "fdl": 1.2}
 
 
 def search_lines(monkeypatch):
@@ -111,7 +111,7 @@ def search_lines(monkeypatch):
 def test_search_starts_from_the_lead_with_the_sense_amplifier_free(monkeypatch):
     lines = search_lines(monkeypatch)
     held = {re.match(r"\.ic v\((\S+)\)", line).group(1) for line in lines if line.startswith(".ic")}
-    assert held == {"xcolumn.xsense0.y", "q0", "sae", "xtiming.saeb"}
+    assert held == {"xcolumn.xsense0.y", "q0", "sae", "xtiming.spb"}
     free = {re.match(r"\.nodeset v\((\S+)\)", line).group(1) for line in lines if line.startswith(".nodeset")}
     assert free == bench.FREE_NODES
     assert "set sample_at = 0.5n" in lines
@@ -214,8 +214,8 @@ def test_search_without_a_lead_state_fails(monkeypatch):
 
 def test_settled_stops_need_the_latch_and_q_on_the_same_side():
     one, zero = bench.settled_stops(1.2)
-    assert one == "stop when v(xcolumn.xsense0.sb) lt 0.06 when v(xcolumn.xsense0.s) gt 1.14 when v(q0) gt 1.14"
-    assert zero == "stop when v(xcolumn.xsense0.s) lt 0.06 when v(xcolumn.xsense0.sb) gt 1.14 when v(q0) lt 0.06"
+    assert one == "stop when v(xcolumn.xsense0.sb) lt 0.06 when v(xcolumn.xsense0.s) gt 1.14 when v(q0) gt 1.14 when time gt 0"
+    assert zero == "stop when v(xcolumn.xsense0.s) lt 0.06 when v(xcolumn.xsense0.sb) gt 1.14 when v(q0) lt 0.06 when time gt 0"
 
 
 def test_probes_end_at_the_sampling_time_and_take_q_at_their_last_point(monkeypatch):
