@@ -120,7 +120,7 @@ The tests, which run the unit tests and the whole sign-off of every configuratio
 
     make check
 
-The function bench with the checkerboard first written through the ports into all 64 words (benches/function_full.sp, 109 cycles, typed out by `scripts/gen_function.py --full`), at every corner; CI does not run it:
+The function bench with the checkerboard first written through the ports into all 64 words (benches/function_full.sp, 102 cycles, typed out by `scripts/gen_function.py --full`), at every corner; CI does not run it:
 
     make function-full
 
@@ -195,7 +195,7 @@ A bench's core-minutes are the time that each of its runs held a core, from the 
 
 The cuts from the CI run of dc0d715 are in doc/notes/ci-cpu-budget.md. The function bench writes every row, every column select and the four corner cells through the ports in 45 cycles, with the other cells started at the checkerboard, instead of first writing all 64 words in 105 cycles. The retention bench reads every other row in each run, the even rows with the checkerboard and the odd rows with its inverse, so the two runs of a corner and supply read every row. The 25 ps step is held over narrower windows in every macro bench (doc/notes/macro-cycle-iterations.md), which took 6 to 14 % of a cycle's iterations at ss and up to 24 % at ff. The read margin's search costs about half of what it did. A held step still takes 3.3 to 4 iterations, and no tolerance tried lowered that by more than a few percent.
 
-`make function-full` runs the write of all 64 words (109 cycles) at every corner. It was started at b5dacd0, at the lowest priority beside other runs, and was stopped after about 10 of its 109 cycles at each corner, with no error up to there, because it could not finish within the session beside the CI run. No whole run of it is recorded yet.
+`make function-full` runs the write of all 64 words ahead of the short plan (102 cycles) at every corner. Its command was run with `-j 5` and an output folder of its own beside other simulations: at tt, ff, sf and fs at 6412e2a, and at ss at 90a6f4a, whose deck differs only in the last cycle, which no longer holds the step at a clock fall that does not come (doc/notes/parked-clock-resume-stop.md). Every corner gave 0 bit errors, 0 cell errors, 0 reset errors and no row left selected, at 45.5 s (tt), 45.3 s (ss), 39.7 s (ff), 49.3 s (sf) and 51.8 s (fs) of CPU a cycle, 1,104 to 1,422 iterations a cycle. The run at ss took 78 minutes of wall time.
 
 ## Open items
 

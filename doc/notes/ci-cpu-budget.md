@@ -10,10 +10,15 @@ The CI run of dc0d715 took 6,164 s on the machine that submitted it, and a run o
 | step windows | 25 ps from 0.3 to 7.5 ns after each opening edge (function to 11.5 ns) and around the clock's fall | 0.3 to 5.6 ns and 0.2 ns before to 1.0 ns after the fall, in every macro bench | the note on the macro cycle's iterations: 6 to 14 % fewer iterations a cycle at ss, up to 24 % at ff |
 | retention reads | one read of every row, 16.25 cycles a run | one read of every other row, 8.25 cycles a run; the even rows with the checkerboard, the odd rows with its inverse, so the two runs of a corner and supply still read every row | ss, 1.08 V, pattern 0 at f4261c3, old windows: 0 bit errors, settled cell supply 372.3 mV, 12,770 iterations against 25,359 for the 16 reads |
 | read margin search | eight reads of the whole access a sample | probes from the read's own state ahead of SAE, on the same grid | the note on the read margin search's cost: 0.48 of the CPU of a sample, every offset within one step of the grid |
+| function plan, second cut | 45 cycles | 38 cycles: one write into each row (row r on select r mod 4, so that each select takes four rows and all four words), the two far-corner words that those miss, the second of them the write that the reset interrupts, a write on the reset edge that must not happen, the 18 reads, the idle cycle and the parked clock | `signoff sim signoff/tisane.toml function --corner ss` at 90a6f4a: 0 bit, cell and reset errors, 0 rows selected, 1,405 iterations a cycle; the same at ff at 6412e2a with 1,089 |
+| parked clock edge | a window at the clock's fall after every opening edge | none after the last edge, where the clock stays high | the note on the stop on resuming after the parked clock edge |
+| retention reads, second cut | one read of every other row, 8.25 cycles a run | one read of every fourth row, 4.25 cycles a run; the four runs of a corner (two patterns at two supply ends) read every row once | ss, 1.08 V, pattern 0 at 45b5a07: 0 bit errors, cell supply 372.3 mV, 6,019 iterations against 12,141 for eight reads; ff, 1.32 V, pattern 1: 0, 762.7 mV; all four runs and both 0.95 V runs at sf and at tt: 0 bit errors, cell supplies as before |
+| read margin read and probes | the read to 1.1 ns past SAE and each probe to 0.1 ns past the sampling of Q, the state saved when SPB falls | both end once the latch and Q have settled within 5 % of the rails, the state saved when SAEB falls | the note on the read margin's cost by deck: 52 to 41.5 s a sample at ss, 47 to 33 s at ff, every figure within 0.4 mV or one grid step |
+| access and model reads, model block decks, standby_op | the access read to 19 ns after the edge, the model's decks to their fixed stops, every node saved before a macro operating point, a 20 ps settle | the reads end once every Q has settled, the model's decks at their last timed event, only the checked nodes saved, standby_op's settle at 60 ps | the note on the CPU of the access, model, standby_op and power benches: 110 to 72 s for access at ss, 232 to 168 s for the model at ss, 89 to 52 s for standby_op at ss, every figure the same or within 0.04 percentage points |
 
 The function plan keeps every write that reaches a new row or column select, and every cell that no write touches is still compared at the end with the checkerboard that it started with. The write of all 64 words stays as `make function-full`, which types out benches/function_full.sp with `scripts/gen_function.py --full` and runs it at every corner.
 
-The retention bench compares every cell of the array with the pattern at the end of each run, as before. What it gave up is the read of each row in both patterns: at each corner and supply a row is now read with one pattern, and its cells are checked with both. The bench's rows keep every corner, supply and pattern.
+The retention bench compares every cell of the array with the pattern at the end of each run, as before. What it gave up is the read of each row in every run. After the second cut a row is read once at each corner, with one pattern at one supply end, and its cells are checked in all four runs. Every read is still a row's first access from its standby rails, on every column select in each run, with each word unlike the one before. The rows share one extracted layout and differ only in their decoder paths and neighbours, so a read of each row at each corner keeps every path under test. The bench's rows keep every corner, supply and pattern.
 
 ## Runs of the new benches
 

@@ -21,7 +21,7 @@ The latch of the sense amplifier regenerates slowly at ss and -40 C. In the six 
 
 A read or a probe now ends once it has settled: S and SB of the sense amplifier within 5 % of opposite rails, and Q within 5 % of the rail on the same side. SAE stays high up to the sampling time (seen in the read of ss sample 1, and the search holds the clock high), and the latch cannot turn back while SAE is high, so Q at the stop is Q at the sampling time. A read or a probe that has not settled runs to the sampling time as before. A probe now ends at the sampling time rather than 0.1 ns after it, and takes Q at its last point.
 
-The read saves its state for the search when SAEB starts to fall, one gate ahead of SAE, in place of SPB three gates ahead, so every probe is about two gate delays shorter. The check that SAE has not begun to rise at the saved time is kept.
+The read first saved its state for the search when SAEB started to fall, one gate ahead of SAE, in place of SPB three gates ahead, so that every probe was about two gate delays shorter. In the CI run of b946ea5 that gave no figure at ss samples 8 and 17. A probe's own operating point, solved with SAE already partly up, had S, SB and Q latched on opposite rails, so its settled stop was met at the first point, and ngspice refused to index the one-point vector of Q ("indexing a scalar"). An operating point that latches decides the probe before any step, so the state is saved at SPB again, where SAE is still low, and a settled stop is never taken at a probe's first point.
 
 ## Result
 
@@ -41,6 +41,8 @@ Before is 9f53956 (the bench of c113182 with the usage report) and after is e326
 A sample's iterations fell by 18 to 20 % at ss and by 40 % at ff, and its CPU by 20 to 24 % at ss and 30 to 39 % at ff. The search took 28 % fewer iterations at ss and 61 % fewer at ff, and the read 16 to 19 % fewer at ss and 30 to 32 % fewer at ff. Every offset and every figure at ff is unchanged. The split of ss sample 2 moved by 0.40 mV, because the read now stops later ahead of SAE to save its state, and ngspice restarts its step there.
 
 At ff, 29 samples (`--samples 29`) and at sf 27 samples (`--samples 27`) were run at e326762, and every one gave a figure. ff samples 25 and 29 gave a margin of 329.27 and 312.29 mV (offsets 11.33 and -8.20 mV), and sf samples 6 and 27 gave 254.78 and 171.26 mV (offsets -4.30 and 6.64 mV). At sf, samples 1 to 10 gave the offsets of the search from the read's state in the note on the read margin search's cost, and the same margins except sample 7 (229.33 mV against 229.36 mV). A sample cost 33.1 s of CPU on average at ff (9.3 s standby, 12.5 s read, 11.2 s search) and 36.0 s at sf (10.4, 13.7 and 11.9 s). At tt, 13 samples were run (`--samples 13`), and every one gave a figure, sample 13 a margin of 283.39 mV with an offset of -0.39 mV. Samples 1 to 5 there gave the offsets and margins of that note except sample 4, whose offset moved up by one step of the grid (2.73 mV against 1.95 mV, margin 260.71 mV against 261.49 mV). A sample cost 35.2 s at tt. The one sample of ff and of sf whose offset lies beyond 25 mV (sample 8, 14 probes) cost 40.0 s at ff and 50.2 s at sf.
+
+With the state saved at SPB again (1c74202), `signoff sim signoff/tisane.toml read_margin --corner ss --samples 17 -j 6` gave a figure for all 17 samples. Samples 1 and 2 gave the figures of the bench before these changes (margins 175.33 and 196.46 mV, splits 191.35 and 203.10 mV), samples 3 and 9 the offsets of the CI run of b946ea5 with splits 0.31 and 0.38 mV apart, and samples 8 and 17 margins of 238.79 and 266.73 mV (offsets -27.73 and -5.08 mV). A sample took 40 to 58 s of CPU there (58 s for sample 8, whose search widened past 25 mV), with the faults of that CI run on the machine.
 
 ## Levers tried and not kept
 
