@@ -279,15 +279,18 @@ def read_deck(relaxed, vdd):
     return lines
 
 
-def settled_stops(vdd):
+def settled_stops(vdd, before=None):
     """Stops for a read or a probe whose first stage has latched to the rails with Q already
     on the same side. The latch cannot turn back while SAE is high, so Q then is Q at the
     sampling time. A stop at the first point would leave one point, which ngspice cannot
-    index, so none is taken there."""
+    index, so none is taken there. A stop met at the last point of a run stays pending and
+    halts the next run at its first point, so with before (s), the end of each probe, none
+    is taken from there on either."""
     low = f"{SETTLED * vdd:.6g}"
     high = f"{(1 - SETTLED) * vdd:.6g}"
-    return [f"stop when v({SENSE}.sb) lt {low} when v({SENSE}.s) gt {high} when v(q0) gt {high} when time gt 0",
-            f"stop when v({SENSE}.s) lt {low} when v({SENSE}.sb) gt {high} when v(q0) lt {low} when time gt 0"]
+    window = " when time gt 0" + (f" when time lt {before:.6g}" if before is not None else "")
+    return [f"stop when v({SENSE}.sb) lt {low} when v({SENSE}.s) gt {high} when v(q0) gt {high}{window}",
+            f"stop when v({SENSE}.s) lt {low} when v({SENSE}.sb) gt {high} when v(q0) lt {low}{window}"]
 
 
 def search_deck(lead, mid, sample_at_ns, lead_at_ns, vdd):
@@ -318,7 +321,7 @@ def search_deck(lead, mid, sample_at_ns, lead_at_ns, vdd):
               "set undecided = 0",
               "set outside = 0",
               "set finished = 0",
-              *settled_stops(vdd),
+              *settled_stops(vdd, 1e-9 * (sample_at_ns - lead_at_ns)),
               f"repeat {PROBE_LIMIT}",
               "  if $finished = 0",
               "    destroy all",

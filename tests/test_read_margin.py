@@ -218,6 +218,13 @@ def test_settled_stops_need_the_latch_and_q_on_the_same_side():
     assert zero == "stop when v(xcolumn.xsense0.s) lt 0.06 when v(xcolumn.xsense0.sb) gt 1.14 when v(q0) lt 0.06 when time gt 0"
 
 
+def test_probe_stops_leave_the_first_and_last_points_alone(monkeypatch):
+    lines = search_lines(monkeypatch)
+    stops = [line for line in lines if line.startswith("stop when")]
+    assert len(stops) == 2
+    assert all(line.endswith(" when time gt 0 when time lt 5e-10") for line in stops)
+
+
 def test_probes_end_at_the_sampling_time_and_take_q_at_their_last_point(monkeypatch):
     lines = search_lines(monkeypatch)
     assert "    tran 10p $sample_at 0 25p" in lines
