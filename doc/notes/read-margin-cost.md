@@ -44,6 +44,8 @@ At ff, 29 samples (`--samples 29`) and at sf 27 samples (`--samples 27`) were ru
 
 With the state saved at SPB again (1c74202), `signoff sim signoff/tisane.toml read_margin --corner ss --samples 17 -j 6` gave a figure for all 17 samples. Samples 1 and 2 gave the figures of the bench before these changes (margins 175.33 and 196.46 mV, splits 191.35 and 203.10 mV), samples 3 and 9 the offsets of the CI run of b946ea5 with splits 0.31 and 0.38 mV apart, and samples 8 and 17 margins of 238.79 and 266.73 mV (offsets -27.73 and -5.08 mV). A sample took 40 to 58 s of CPU there (58 s for sample 8, whose search widened past 25 mV), with the faults of that CI run on the machine.
 
+In the CI run of 1c74202 ss sample 30 still gave no figure, with the same "indexing a scalar". Its fifth probe ran to the sampling time, and its settled stop was met at that last point. ngspice keeps such a stop pending after the run has ended, and it halted the sixth probe at its first point, before any step, so that probe had one point and no Q. A run of that sample's search deck by hand showed it: the sixth probe paused at once after its operating point with no stop condition met. The settled stops of a probe now hold only between its first point and its sampling time, so a probe that settles at its last point simply ends there. By hand, the same deck then ran all six probes (47 to 62 points each) to an offset of -6.64 mV.
+
 ## Levers tried and not kept
 
 The read's tolerance sets its split through the delay of the timing chain. Run by hand on the read deck of ss sample 1, reltol 1e-3 took 819 iterations against 1,636 but put SAE 62 ps later and the split at 197.88 mV against 191.35 mV, and reltol 2e-4 took 1,194 iterations for a split of 195.16 mV. The read stays at 1e-4. KLU in the read gave a split of 190.59 mV in 1,820 iterations, and 9 % less analysis time, and was not taken up, because the read runs without KLU for the opening of a standby row (see the note on the read margin time step). A step limit of 100 ps or 200 ps in place of 50 ps rejected more points (103 and 111) and saved no iterations.
