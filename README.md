@@ -19,7 +19,7 @@ The [datasheet](doc/datasheet.md) describes the macro for a chip integrator: its
 
 ## Results
 
-The figures below come from the CI run of 2498ce9 on 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, 8 cores), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. The row is the extracted layout (capacitance only) in all 16 places of the array; the periphery, the input registers and the bench's kit cells are schematics with junction areas on every device. signoff's table says "met on the schematic" for the macro's rows, because the periphery is schematic; its report (build/signoff/tisane/report.json) names the cells that are. Each figure is in that report or printed by its bench in the run's folders under build/signoff/tisane/spec. In that run every row of the specification and every project row was met except model_access and model_access_time, whose bench stopped at every corner before it simulated anything (doc/notes/model-bench-column-argument.md), so the macro's configuration ended SIGNOFF FAIL, with its faults check failing on slow_delay_stage for the same reason (spec: 22 of 24 items, goals: 3 of 3, faults: 3 of 4). tisane_row ended SIGNOFF PASS. The model bench was mended in 0e1e00a, and its two rows below come from `signoff sim signoff/tisane.toml model` at that commit, which gave the same figures as the CI run of dc0d715 at every corner. No whole CI run has covered 0e1e00a. Only SIGNOFF PASS is signed off.
+The figures below come from the CI run of 2871709 on 2026-12-27 (`.ci/run` on a clean clone with an empty HOME, 8 cores), at the corners of the locked limits: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf and fs (1.08 V, 125 C), with the supply and temperature that each row's `at` sets. The row is the extracted layout (capacitance only) in all 16 places of the array; the periphery, the input registers and the bench's kit cells are schematics with junction areas on every device. signoff's table says "met on the schematic" for the macro's rows, because the periphery is schematic; its report (build/signoff/tisane/report.json) names the cells that are. Each figure is in that report or printed by its bench in the run's folders under build/signoff/tisane/spec. In that run every row of the specification and every project row was met, every planted fault was caught, and both configurations ended SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 | row | limit | result | run |
 |---|---|---|---|
@@ -29,7 +29,7 @@ The figures below come from the CI run of 2498ce9 on 2026-12-26 (`.ci/run` on a 
 | reset_during_write (project row), bits in error after a reset during a write | 0 | 0 at every corner | CI, extracted row |
 | retention, bits in error, 1.08 and 1.32 V, both patterns | 0 | 0 in all 20 runs | CI, extracted row |
 | retention_0v95 (stretch, tt), standby supply 0.95 V, both patterns | 0 | 0 in both runs | CI, extracted row |
-| standby_op, rail difference of two operating points | 10 mV | 0.041 mV at most (ss, 1.08 V) | CI, extracted row |
+| standby_op, rail difference of two operating points | 10 mV | 0.020 mV at most (ss, 1.08 V) | CI, extracted row |
 | standby_cells_held (project row) | 0 | 0 at every corner and supply | CI, extracted row |
 | leakage ratio, array with clamps shorted over warm | 3 or more | 4.60 tt, 4.78 ss, 5.58 ff, 3.26 sf, 6.36 fs | CI, extracted row |
 | leakage_10x (stretch, tt) | 10 | 4.60, not met | CI, extracted row |
@@ -41,8 +41,8 @@ The figures below come from the CI run of 2498ce9 on 2026-12-26 (`.ci/run` on a 
 | read_margin (project rows), split at SAE less the offset, 30 samples | mean - 4 sigma above 0 | 57.1 mV over all corners (lowest mean 208.5 mV at sf, highest sigma 37.8 mV at ss); by corner 139.4 mV tt, 76.5 ss, 204.5 ff, 101.5 sf, 135.4 fs | CI, extracted row |
 | row_leakage (row configuration), the row alone with its clamps shorted over warm | 3 or more | 6.46 tt, 19.21 ss, 6.49 ff, with every cell held | CI, extracted row |
 | row DRC (kit deck), LVS | 0 errors, match | 0 errors, match; 414.64 um2 | CI, layout |
-| model_access, the model's access time of a standby row against the transistors', 1.08 V | 15 % | 1.02 tt, 1.82 ss, 0.21 ff, 0.14 sf, 0.31 fs | `signoff sim` at 0e1e00a, model against the extracted row |
-| model_access_time (project row), the model's access time of a standby row, 1.08 V | 8 ns | 3.91 tt, 5.14 ss, 3.10 ff, 3.82 sf, 4.14 fs | `signoff sim` at 0e1e00a, model |
+| model_access, the model's access time of a standby row against the transistors', 1.08 V | 15 % | 1.02 tt, 1.82 ss, 0.17 ff, 0.16 sf, 0.31 fs | CI, model against the extracted row |
+| model_access_time (project row), the model's access time of a standby row, 1.08 V | 8 ns | 3.91 tt, 5.14 ss, 3.10 ff, 3.82 sf, 4.14 fs | CI, model |
 | logic_bench, failures of the self-checking bench | 0 | 0 in 4,384 checks | CI, RTL and model |
 | logic_reset, output bits unknown after reset | 0 | 0 of 72 on the RTL and 0 of 72 on the synthesised netlist | CI, RTL and netlist |
 | flow_violations after the kit's OpenROAD flow | 0 | 0 | CI, routed sram_ctrl |
@@ -170,30 +170,31 @@ Five planted faults in tests/faults/ are [[fault]] entries of the two configurat
 | head_switch_gate | the head switch gated by SEL instead of SELB, in the schematic and the drawn row | leakage |
 | row_bitline_via | the bitcell's bitline via drawn once, so BLB of every cell stays on Metal1 | LVS of the row's configuration |
 | reset_leaves_ceq | the synchronous clear of sram_ctrl leaves CEQ out | logic_bench |
-| slow_delay_stage | the lower NMOS of timing's delay stage drawn 1.3 um long | model_access_time, missed at ss (8.10 ns) and fs (8.44 ns) in the CI run of dc0d715; not caught in the CI run of 2498ce9, where the model bench gave no value with or without the fault; `signoff sim signoff/tisane.toml model --corner ss,fs` on a patched copy of 0e1e00a gave 8.10 ns at ss and 8.44 ns at fs again |
+| slow_delay_stage | the lower NMOS of timing's delay stage drawn 1.3 um long | model_access_time, missed at ss (8.10 ns) and fs (8.44 ns) in the CI run of 2871709 |
 
 The SNM extractor (tisane/snm.py) finds the largest square in each lobe of the butterfly. Its tests in tests/test_snm.py use piecewise-linear curves with known squares and unequal lobes, in both orders, and truncated or garbled files, and it refuses a pair of curves with no rising crossing.
 
 ## CPU time
 
-CI took 4,797 s (80 minutes) of wall time and 614 minutes of CPU (user and system, `ci cpu time` in its log) on 8 cores in the CI run of 2498ce9 on 2026-12-26. The model bench stopped at once in that run, with and without its planted fault. Run whole, at 0e1e00a with `signoff sim`, it took 242 to 285 s of CPU a corner, so a run in which it passes needs about 40 more core-minutes, half of them in the faults check, and a few more minutes of wall time. The plan's aims of 60 minutes and 400 core-minutes are not met, and the specification's 30 minutes is not either.
+CI took 3,488 s (58 minutes) of wall time and 408 minutes of CPU (user and system, `ci cpu time` in its log) on 8 cores in the CI run of 2871709 on 2026-12-27, a clean clone with an empty HOME and nothing else running on the machine. The macro's transistor rows took 2,857 s of wall time and the planted faults 608 s, most of it in the slow_delay_stage fault, whose model runs signoff takes one corner after another. The plan's 60 minutes of wall time are met on this machine and its 400 core-minutes are missed by 8 (2 %). The specification's aim of 30 minutes is not met.
 
 | bench | runs | core-minutes | longest run | cpu_s_per_cycle |
 |---|---|---|---|---|
-| function | 5 | 182 | 42.3 min (ss) | 47.0 tt, 56.1 ss, 44.2 ff, 47.3 sf, 46.8 fs (1,091 to 1,419 iterations) |
-| retention | 22 | 165 | 8.7 min | 40.5 to 57.2 |
-| read_margin | 150 | 154 | 1.6 min | |
-| standby_op | 15 (10 for standby_op at both supplies, 5 for standby_cells_held) | 23 | 2.1 min | |
-| power | 1 | 18 | 18.3 min | 72.7 (1,917 iterations, reltol 1e-4) |
-| senseamp_offset | 150 | 10 | 0.1 min | |
-| leakage | 5 | 10 | 2.1 min | |
-| access | 5 | 10 | 2.1 min | 72.6 to 98.7 |
-| read_snm, hold_snm | 120 each | 8 each | 0.1 min | |
-| flow, logic, reset | 1 each | 2 | 1.5 min | |
+| read_margin | 150 | 119 | 1.4 min | |
+| function | 5 | 112 | 25.6 min (ss) | 33.3 tt, 40.2 ss, 32.4 ff, 34.7 sf, 35.4 fs (1,084 to 1,405 iterations) |
+| retention | 22 | 69 | 3.9 min | 32.6 to 46.3 |
+| power | 1 | 17 | 16.6 min | 65.7 (1,917 iterations, reltol 1e-4) |
+| standby_op | 15 (10 for standby_op at both supplies, 5 for standby_cells_held) | 15 | 1.2 min | |
+| model | 5 | 14 | 2.9 min | |
+| senseamp_offset | 150 | 7 | 0.1 min | |
+| leakage | 5 | 7 | 1.4 min | |
+| access | 5 | 6 | 1.3 min | 51.5 to 67.2 over the read, which ends 13.3 to 15.5 ns after the edge |
+| read_snm, hold_snm | 120 each | 6 and 5 | 0.1 min | |
+| flow, logic, reset | 1 each | 1 | 0.9 min | |
 
-A bench's core-minutes are the time that each of its runs held a core, from the first to the last file written in its run folder. The transistor rows took 4,486 s of wall time and the planted faults 282 s. Every macro transient reached its end. One Newton iteration of the macro took about 40 ms of CPU on this machine, against about 20 ms in the CI run of dc0d715 on the machine that submitted it, so CPU seconds compare only on one machine, and iterations compare between machines.
+A bench's core-minutes are the time that each of its runs held a core, from the first to the last file written in its run folder, 377 core-minutes in all for the transistor rows. Every macro transient reached its end. CPU seconds compare only on one machine, and iterations compare between machines: the CI run of 2498ce9 on this machine took 4,797 s and 614 minutes of CPU, and a landing CI of the same kind took 6,321 s elsewhere.
 
-The cuts from the CI run of dc0d715 are in doc/notes/ci-cpu-budget.md. The function bench writes every row, every column select and the four corner cells through the ports in 45 cycles, with the other cells started at the checkerboard, instead of first writing all 64 words in 105 cycles. The retention bench reads every other row in each run, the even rows with the checkerboard and the odd rows with its inverse, so the two runs of a corner and supply read every row. The 25 ps step is held over narrower windows in every macro bench (doc/notes/macro-cycle-iterations.md), which took 6 to 14 % of a cycle's iterations at ss and up to 24 % at ff. The read margin's search costs about half of what it did. A held step still takes 3.3 to 4 iterations, and no tolerance tried lowered that by more than a few percent.
+The cuts since the CI run of dc0d715 are in doc/notes/ci-cpu-budget.md. The function bench writes one word into every row through the ports, row r on select r mod 4, and the two far-corner words that those miss, in 38 cycles, with the other cells started at the checkerboard, instead of first writing all 64 words in 105 cycles. The retention bench reads every fourth row in each run, so the four runs of a corner read every row once. The 25 ps step is held over narrower windows in every macro bench (doc/notes/macro-cycle-iterations.md). The read margin's search starts from the read's own state, and its read and probes end once the latch has settled (doc/notes/read-margin-cost.md). The access read ends once Q has settled, and the model's block decks end at their last timed event (doc/notes/small-bench-cost.md). A held step still takes 3.3 to 4 iterations, and no tolerance tried lowered that by more than a few percent.
 
 `make function-full` runs the write of all 64 words ahead of the short plan (102 cycles) at every corner. Its command was run with `-j 5` and an output folder of its own beside other simulations: at tt, ff, sf and fs at 6412e2a, and at ss at 90a6f4a, whose deck differs only in the last cycle, which no longer holds the step at a clock fall that does not come (doc/notes/parked-clock-resume-stop.md). Every corner gave 0 bit errors, 0 cell errors, 0 reset errors and no row left selected, at 45.5 s (tt), 45.3 s (ss), 39.7 s (ff), 49.3 s (sf) and 51.8 s (fs) of CPU a cycle, 1,104 to 1,422 iterations a cycle. The run at ss took 78 minutes of wall time.
 

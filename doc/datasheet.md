@@ -105,7 +105,7 @@ The model's access time of a standby row is T_CLK_SAE plus the sense time at the
 
 ## Specification and results
 
-Every row below is held at the corners named in its configuration: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), and sf and fs (1.08 V, 125 C), with the supply and temperature that a row sets overriding them. Every result comes from the CI run of dc0d715 on 2026-12-26, in which every row below was met, every planted fault was caught, and both configurations ended SIGNOFF PASS. "Extracted row" means that the drawn row, extracted with capacitance only, stands in all 16 places of the array, while the periphery, the input registers and the testbench's kit cells are schematics with junction areas on every device. The later CI run of 2498ce9, with shorter function and retention testbenches and a cheaper read margin search, gave the same figures for every row below except the read margin (a goal of 57.1 mV, by corner 139.4 tt, 76.5 ss, 204.5 ff, 101.5 sf and 135.4 fs) and the two model rows, whose testbench stopped before it simulated anything; `signoff sim` of the mended model testbench at 0e1e00a gave the figures below again.
+Every row below is held at the corners named in its configuration: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), and sf and fs (1.08 V, 125 C), with the supply and temperature that a row sets overriding them. Every result comes from the CI run of dc0d715 on 2026-12-26, in which every row below was met, every planted fault was caught, and both configurations ended SIGNOFF PASS. "Extracted row" means that the drawn row, extracted with capacitance only, stands in all 16 places of the array, while the periphery, the input registers and the testbench's kit cells are schematics with junction areas on every device. The later CI run of 2498ce9, with shorter function and retention testbenches and a cheaper read margin search, gave the same figures for every row below except the read margin (a goal of 57.1 mV, by corner 139.4 tt, 76.5 ss, 204.5 ff, 101.5 sf and 135.4 fs) and the two model rows, whose testbench stopped before it simulated anything; `signoff sim` of the mended model testbench at 0e1e00a gave the figures below again. The CI run of 2871709 on 2026-12-27, with the testbenches cut again (38 function cycles, four retention reads a run, reads that end once Q has settled), gave the same figures for every row below, the read margin included (a goal of 57.1 mV), except model_access at ff and sf (0.17 % and 0.16 %) and standby_op (0.020 mV at most).
 
 | row | limit | result at each corner | run |
 |---|---|---|---|

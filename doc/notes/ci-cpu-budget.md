@@ -42,6 +42,12 @@ The CI run of 2498ce9 on a clean clone (2026-12-26, empty HOME, 8 cores) took 4,
 
 The model bench gave no value in that run (see the note on the model bench's column argument). Mended, it takes about 4.5 CPU minutes a corner, and as much again in its planted fault.
 
+## The second cut in CI
+
+The CI run of b946ea5 (2026-12-27, a clean clone on this machine, with one other simulation beside it for most of the run) ran the transistor rows in 3,376 s, and every row but the read margin's was met. Two read margin samples at ss (8 and 17) gave no figure, and the note on the read margin's cost by deck gives the cause. The CI run of 1c74202 ran them in 2,680 s and lost ss sample 30 to a second cause in the same search, given in that note too. Both runs were stopped in their faults check, once the failure was known.
+
+The CI run of 2871709 (2026-12-27, a clean clone with an empty HOME, 8 cores, nothing else on the machine) met every row: the transistor rows took 2,857 s, the planted faults 608 s, and the whole run 3,488 s and 408 minutes of CPU. The benches held a core for 377 minutes: read_margin 119, function 112 (25.6 minutes at ss, the longest run), retention 69, power 17, standby_op 15, model 14 and the rest 31. A function cycle cost 1,084 to 1,405 iterations and 32.4 to 40.2 s, a retention cycle 32.6 to 46.3 s, and the read margin, access, model and every other bench gave the figures of the CI run of 2498ce9, except model_access at ff and sf (0.17 and 0.16 % against 0.21 and 0.14 %) and standby_op (0.020 against 0.041 mV).
+
 ## What is left
 
-Both aims of the plan are missed: 60 minutes of wall time and 400 core-minutes. On this machine a passing run needs about 85 minutes and 650 core-minutes. The three largest benches are within a factor of 1.2 of each other, and each cycle of a macro transient still costs 1,100 to 1,400 iterations, most of them at 3.3 to 4 iterations a point inside the 25 ps windows. Half the cost again would need either fewer held points, which the stops in the note on free steps through a row's opening rule out as the windows stand, or a cure for the NaN iterate that makes a large step fatal (see the note on timestep too small), which was not attempted.
+The run met the plan's 60 minutes of wall time on this machine (58 minutes) and missed its 400 core-minutes by 8. A landing CI of 2498ce9 on another machine took 1.32 times the wall time of the same commit here, so the same margin cannot be counted on elsewhere. The planted faults take 608 s of wall time with most cores idle, because signoff runs the slow_delay_stage fault's model bench one corner after another. The function and retention runs are now 35 % of the CPU, and the read margin 32 %. A cycle of a macro transient still costs 1,100 to 1,400 iterations, most of them inside the 25 ps windows. Free steps at trtol 2 carried two reads through without a stop but cost more than the windows (see the note on the macro cycle's iterations), and the NaN iterate that makes a large step fatal has no cure yet (see the note on timestep too small).
